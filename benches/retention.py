@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  retention.py    write, sleep on the retention rail, wake, read
+# ============================================================================
+"""Two transients: entry into sleep, then the held state woken and read back.
+
+The rails take microseconds to milliseconds to reach the retention rail, so the
+second transient starts from the deck's own DC solution with both headers off.
+Its cells are held to the states that the first transient ended with, so a
+cell lost on the way into sleep stays lost.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import stimulus as s  # noqa: E402
+
+HOLD = 100e-9
+LATE_WORD = 0
+
+
+def fail(message):
+    print(f"retention: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("missing " + ", ".join(missing))
+    return [os.environ[name] for name in names]
+
+
+def pattern():
+    return [s.checkerboard(word) for word in range(s.WORDS)]
+
+
+def entry_timeline():
+    """Power-up, checkerboard written, the last write on the SLEEP edge."""
+    timeline = s.Timeline(state="WAKE")
+    timeline.edge(s.IDLE)
+    timeline.edge(s.IDLE, state="ACTIVE")
+    for word in range(s.WORDS - 1):
+        timeline.edge(s.access(word, True, s.checkerboard(word)))
+    last = s.WORDS - 1
+    timeline.edge(s.access(last, True, s.checkerboard(last)), state="DRAIN")
+    # a request while READY is low must start no access
+    late = s.access(LATE_WORD, True, s.checkerboard(LATE_WORD, inverse=True))
+    timeline.edge(late, state="ISOLATE")
+    off_edge = timeline.edge(late, state="SLEEP")
+    return timeline, off_edge + 5e-9
+
+
+def wake_timeline():
+    timeline = s.Timeline(state="SLEEP")
+    timeline.hold(HOLD)
+    timeline.edge(s.IDLE)
+    restart = timeline.edge(s.IDLE)
+    request = restart + s.PERIOD / 2 + 1e-9
+    timeline.edge(s.IDLE, state="WAKE")
+    timeline.edge(s.IDLE)
+    timeline.edge(s.IDLE, state="ACTIVE")
+    reads = [(timeline.edge(s.access(word)), s.checkerboard(word)) for word in range(s.WORDS)]
+    timeline.edge(s.IDLE)
+    return timeline, request, reads
+
+
+def write_deck(path, title, timeline, extra, save, control, stop, header, netlist):
+    text = s.deck(title, timeline, extra, save, control, stop)
+    text = text.replace(s.includes(), s.includes(os.getcwd()))
+    title_line, rest = text.split("\n", 1)
+    with open(path, "w") as handle:
+        handle.write(f"{title_line}\n.include {header}\n.include {netlist}\n{rest}")
+
+
+def run(folder, deck):
+    log = deck.replace(".sp", ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M):
+        fail(f"ngspice failed on {os.path.basename(deck)}, see {log}")
+    return text
+
+
+def figure(text, name):
+    match = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(match) != 1:
+        fail(f"{name} missing from the simulator output")
+    return float(match[0])
+
+
+def main():
+    header, netlist, folder = environment()
+
+    # entry into sleep
+    timeline, stop = entry_timeline()
+    saves = [s.cell_node(r, c, side) for r in range(s.WORDS) for c in range(s.BITS) for side in ("q", "qb")]
+    control = []
+    for row in range(s.WORDS):
+        for column in range(s.BITS):
+            name = f"c{row}_{column}"
+            control.append(f"meas tran {name}_q find {s.cell_node(row, column)} at={stop - 1e-9:.4e}")
+            control.append(f"meas tran {name}_qb find {s.cell_node(row, column, 'qb')} at={stop - 1e-9:.4e}")
+            control.append(f"let {name} = {name}_q - {name}_qb")
+            control.append(f'echo "cell {row} {column} = $&{name}"')
+    extra = "* array started at all zeros\n" + s.cell_states([[0] * s.BITS] * s.WORDS)
+    entry = os.path.join(folder, "entry.sp")
+    write_deck(entry, "retention entry: checkerboard written, headers turned off", timeline, extra,
+               saves, "\n".join(control), stop, header, netlist)
+    text = run(folder, entry)
+    held = [[0] * s.BITS for _ in range(s.WORDS)]
+    found = 0
+    for row, column, value in re.findall(r"^cell (\d+) (\d+) = (\S+)\s*$", text, re.M):
+        held[int(row)][int(column)] = 1 if float(value) > 0 else 0
+        found += 1
+    if found != s.WORDS * s.BITS:
+        fail(f"{found} cell states read from the entry run")
+    entry_errors = sum(held[w][b] != pattern()[w][b] for w in range(s.WORDS) for b in range(s.BITS))
+
+    # sleep equilibrium, wake and read back
+    timeline, request, reads = wake_timeline()
+    saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)"]
+    control = [s.strobe_checks(reads)]
+    control.append(f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}")
+    control.append('echo "errors = $&errors"')
+    control.append('echo "vdda_request_v = $&vdda_request"')
+    extra = "* sleep equilibrium from the entry run's final cell states\n" + s.cell_states(held)
+    wake = os.path.join(folder, "wake.sp")
+    write_deck(wake, "retention wake: held data woken and read back", timeline, extra,
+               saves, "\n".join(control), timeline.end(), header, netlist)
+    text = run(folder, wake)
+
+    print(f"errors = {figure(text, 'errors'):g}")
+    print(f"entry_errors = {entry_errors}")
+    print(f"vdda_request_v = {figure(text, 'vdda_request_v'):.4f}")
+
+
+if __name__ == "__main__":
+    main()

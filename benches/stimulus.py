@@ -1,0 +1,236 @@
+# ============================================================================
+#  stimulus.py    clocked stimulus and macro fixture for benches
+# ============================================================================
+"""Builds PWL sources, the macro instance and its loads for the macro decks."""
+
+PERIOD = 20e-9
+EDGE = 100e-12
+SETTLE = 0.3e-9
+STROBE = 1.0e-9
+WORDS = 16
+BITS = 16
+
+INPUTS = ["CS", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(BITS)]
+SEQUENCER = ["SLP_A", "SLP_P", "ISO", "READY"]
+
+STATES = {
+    "ACTIVE": {"SLP_A": 0, "SLP_P": 0, "ISO": 0, "READY": 1},
+    "DRAIN": {"SLP_A": 0, "SLP_P": 0, "ISO": 0, "READY": 0},
+    "ISOLATE": {"SLP_A": 0, "SLP_P": 0, "ISO": 1, "READY": 0},
+    "SLEEP": {"SLP_A": 1, "SLP_P": 1, "ISO": 1, "READY": 0},
+    "WAKE": {"SLP_A": 0, "SLP_P": 0, "ISO": 1, "READY": 0},
+}
+
+MACRO_PROBE = "xmacro.xcore"
+
+
+def checkerboard(word, inverse=False):
+    bits = [(word + bit) % 2 for bit in range(BITS)]
+    return [1 - value for value in bits] if inverse else bits
+
+
+def access(address, write=False, data=None, select=True):
+    values = {"CS": int(select), "WE": int(write)}
+    for bit in range(4):
+        values[f"A{bit}"] = (address >> bit) & 1
+    for bit in range(BITS):
+        values[f"D{bit}"] = data[bit] if data else 0
+    return values
+
+
+IDLE = access(0, select=False)
+
+
+class Timeline:
+    """Clock edges with the inputs taken on each and the state that follows it."""
+
+    def __init__(self, start=10e-9, state="WAKE", inputs=None):
+        self.time = start
+        self.edges = []
+        self.steps = {name: [(0.0, value)] for name, value in STATES[state].items()}
+        for name, value in (inputs or IDLE).items():
+            self.steps[name] = [(0.0, value)]
+        self.clock = [(0.0, 0)]
+        self.last_edge = None
+
+    def _set(self, name, time, value):
+        if self.steps[name][-1][1] != value:
+            self.steps[name].append((time, value))
+
+    def edge(self, inputs=None, state=None):
+        """One clock cycle: inputs valid at this edge, state entered after it."""
+        if inputs is not None:
+            change = (self.last_edge + SETTLE) if self.last_edge is not None else 0.0
+            for name, value in inputs.items():
+                self._set(name, change, value)
+        edge_time = self.time
+        self.clock.append((edge_time, 1))
+        self.clock.append((edge_time + PERIOD / 2, 0))
+        if state is not None:
+            for name, value in STATES[state].items():
+                self._set(name, edge_time + SETTLE, value)
+        self.edges.append(edge_time)
+        self.last_edge = edge_time
+        self.time = edge_time + PERIOD
+        return edge_time
+
+    def hold(self, duration):
+        """CLK held low, no edges."""
+        self.time += duration
+
+    def sources(self):
+        lines = ["* clock and inputs, through kit buffers with 100 ps edges"]
+        lines.append(_pwl("Vclk", "clk_source", self.clock))
+        for name in sorted(self.steps, key=_signal_order):
+            lines.append(_pwl(f"V{name.lower()}", f"{name.lower()}_source", self.steps[name]))
+        return "\n".join(lines)
+
+    def end(self):
+        return self.time
+
+
+def _signal_order(name):
+    order = INPUTS + SEQUENCER
+    return order.index(name)
+
+
+def _pwl(source, node, steps):
+    points = []
+    level = steps[0][1]
+    points.append(f"0 {_level(level)}")
+    for time, value in steps[1:]:
+        if value == level:
+            continue
+        points.append(f"{time:.4e} {_level(level)}")
+        points.append(f"{time + EDGE:.4e} {_level(value)}")
+        level = value
+    points.append(f"1e-3 {_level(level)}")
+    body = []
+    for index in range(0, len(points), 6):
+        body.append("+ " + " ".join(points[index:index + 6]))
+    return f"{source} {node} 0 PWL(\n" + "\n".join(body) + ")"
+
+
+def _level(value):
+    return "{vdd}" if value else "0"
+
+
+def fixture():
+    """Supplies, input buffers, the macro and its output loads."""
+    pins = ["clk", "cs", "we", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(BITS)]
+    outputs = [f"q{bit}" for bit in range(BITS)]
+    lines = [
+        "* supplies: VDD to the macro, VDDC always on, VBENCH for bench gates",
+        "Vvdd    vdd    0 {vdd}",
+        "Vvddc   vddc   0 {vdd}",
+        "Vvbench vbench 0 {vdd}",
+        "",
+        "* input drivers",
+    ]
+    for pin in pins + [name.lower() for name in SEQUENCER]:
+        lines.append(f"Xdrv_{pin} {pin} {pin}_source vbench 0 sg13g2_buf_2")
+    lines.append("")
+    lines.append("* macro")
+    lines.append("Xmacro vdd vddc 0 " + " ".join(pins))
+    lines.append("+ " + " ".join(outputs))
+    lines.append("+ slp_a slp_p iso ready tyrsleepram")
+    lines.append("")
+    lines.append("* output loads: one gate input and 10 fF of wire")
+    for pin in outputs:
+        lines.append(f"Xload_{pin} {pin}_load {pin} vbench 0 sg13g2_inv_1")
+        lines.append(f"Xwire_{pin} {pin} 0 cparasitic C=10f")
+    return "\n".join(lines)
+
+
+def includes(root="$ROOT"):
+    files = ["array", "column", "decoder", "control", "sram_core", "tyrsleepram"]
+    return "\n".join(f".include {root}/spice/{name}.sp" for name in files)
+
+
+def cell_node(row, column, side="q"):
+    return f"v({MACRO_PROBE}.xarray.xr{row}c{column}.{side})"
+
+
+def cell_states(words):
+    """Each cell's low node held at 0 V through the operating point, one word per row.
+
+    A nodeset alone let the operating point settle every cell at its metastable
+    point, so the low side is held instead; the high side follows its rail.
+    """
+    lines = []
+    for row, data in enumerate(words):
+        for column, bit in enumerate(data):
+            low = "qb" if bit else "q"
+            lines.append(f".ic {cell_node(row, column, low)}=0")
+    return "\n".join(lines)
+
+
+def strobe_checks(reads, counter="errors"):
+    """Control lines that sample every Q bit just before the next edge and count wrong bits."""
+    lines = [f"let {counter} = 0"]
+    for index, (edge_time, expected) in enumerate(reads):
+        strobe = edge_time + PERIOD - STROBE
+        for bit, value in enumerate(expected):
+            name = f"s{index}_{bit}"
+            lines.append(f"meas tran {name} find v(q{bit}) at={strobe:.4e}")
+            lines.append(f"let {counter} = {counter} + (({name} gt vhalf) ne {value})")
+    return "\n".join(lines)
+
+
+def access_checks(reads, counter="access"):
+    """Control lines that take the latest 50% crossing of the Q bits that toggle."""
+    lines = [f"let {counter} = 0"]
+    previous = [0] * BITS
+    for index, (edge_time, expected, toggle_known) in enumerate(reads):
+        for bit, value in enumerate(expected):
+            if toggle_known and value != previous[bit]:
+                name = f"a{index}_{bit}"
+                lines.append(f"meas tran {name} when v(q{bit})=$&vhalf td={edge_time:.4e} cross=1")
+                lines.append(f"if {name} - {edge_time:.4e} gt {counter}")
+                lines.append(f"let {counter} = {name} - {edge_time:.4e}")
+                lines.append("end")
+        previous = expected
+    return "\n".join(lines)
+
+
+def wordline_probe(row):
+    return f"v({MACRO_PROBE}.wl{row})"
+
+
+def quiet(control):
+    """Measurements print their results, which would read as figures: send them away."""
+    return "\n".join(line + " > /dev/null" if line.startswith("meas ") else line
+                     for line in control.split("\n"))
+
+
+def deck(title, timeline, extra, save, control, stop):
+    """A whole deck: fixture, sources, initial hints and the control block."""
+    lines = [
+        f"* {title}",
+        "",
+        includes(),
+        "",
+        fixture(),
+        "",
+        timeline.sources(),
+        "",
+        extra,
+        "",
+        "* the macro runs take minutes, so the time step follows a looser tolerance",
+        ".option reltol=1e-3 klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(save),
+        f"tran 1n {stop:.4e} 0 500p",
+        "let vsupply = @vvdd[dc]",
+        "let vhalf = vsupply / 2",
+        quiet(control),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def output_saves():
+    return [f"v(q{bit})" for bit in range(BITS)]

@@ -1,0 +1,83 @@
+=============================
+TyrSleepRam design review
+=============================
+
+1 Plan review
+=============
+
+The plan was reviewed before any design work, from the requirements and the
+plan alone. The findings below are listed with their failing case, severity,
+fix and the bench or run that covers each. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Rails need 20 to 70 us at 27 C and milliseconds at -40 C to fall to
+       the retention rail, so a short bench reads back data held near VDD.
+     - high
+     - Every bench that sleeps starts from the deck's own DC solution with
+       both headers off and the cells nodeset to their data, CLK held.
+     - ``sleep``, ``wake`` and ``retention`` print the array rail at the wake
+       request (``vdda_request_v``) for comparison with ``sleep.rail_v``.
+   * - 2
+     - A write accepted on the edge that samples SLEEP is cut off by ISO.
+     - high
+     - DRAIN state between ACTIVE and ISOLATE.
+     - ``retention`` puts its last write on the SLEEP edge. The sequencer
+       bench is not built yet (listed in ``signoff/pending``).
+   * - 3
+     - Output latches power up at random, so Q is not 0 after wake.
+     - medium
+     - Output latches are cleared while ISO is 1.
+     - ``wake`` prints ``q_before_read_pct``, the highest Q from READY to
+       the first read, held to 10% of VDD by a project row.
+   * - 4
+     - The clocked sequencer shares VDD and draws about 3 uA in sleep.
+     - medium
+     - Sequencer, its clock buffer and the isolation gates sit on VDDC.
+     - ``sleep`` prints ``current_ua`` (VDD) and ``vddc_current_ua``
+       apart. The run with CLK running at ff waits for the sequencer.
+   * - 5
+     - Input latches open while the wordline is still up, so the next word's
+       data and address reach the array.
+     - medium
+     - Edge-triggered input registers.
+     - ``rw`` changes inputs 0.3 ns after each edge and prints
+       ``wl_unselected_pct``, held to 10% of VDD by a project row.
+   * - 6
+     - The periphery powers up with CS = WE = 1 in its registers and writes
+       into cells near the retention rail.
+     - medium
+     - WLEN, WDE and SAE gated by !ISO, the request register takes
+       CS & READY, WL clamps sized against a fully on driver at sf.
+     - ``wake`` holds CS = WE = 1 with D the inverse of the stored word
+       through the wake and reads that word first.
+   * - 7
+     - Sleep current read while VDDP still falls, so a leaky HDRP can pass.
+     - medium
+     - VDDA, VDDP and the bitlines start from one DC solution with both
+       headers off.
+     - ``sleep`` reports ``current_ua`` only where both rails drift by less
+       than 1 mV/us and prints both drifts.
+   * - 8
+     - A counted wake cannot catch a narrow header, so a planted header fault
+       moves no row.
+     - medium
+     - The model-moving fault is a clamp with one diode shorted, caught by
+       ``sleep_current``.
+     - Not built yet: the planted faults and the model are listed in
+       ``signoff/pending``. ``wake`` prints ``vdda_ready_v`` and
+       ``vddp_ready_v`` at the edge where READY rises.
+   * - 9
+     - CI time under-budgeted for about 2,900 devices.
+     - medium
+     - Budget rescaled per simulated cycle, sleep holds with CLK held, long
+       benches set ``minutes``.
+     - CPU time of every bench from the sign-off logs, in the datasheet.

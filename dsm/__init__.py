@@ -1,0 +1,13 @@
+# ============================================================================
+#  __init__.py    dynamic stability margin of the bitcell
+# ============================================================================
+
+from .reader import OutputError, read_columns, read_sweep
+from .ncurve import Peak, CriticalCurrent, critical_current
+from .separatrix import trace_separatrix, fit_cubic, crossing_time
+
+__all__ = [
+    "OutputError", "read_columns", "read_sweep",
+    "Peak", "CriticalCurrent", "critical_current",
+    "trace_separatrix", "fit_cubic", "crossing_time",
+]

@@ -1,0 +1,236 @@
+# ============================================================================
+#  test_dsm.py    tests of the margin measurement code
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from dsm import (OutputError, critical_current, crossing_time, fit_cubic,
+                 read_columns, read_sweep, trace_separatrix)
+from dsm.spice import SimulationError, values
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ----------------------------------------------------------------------------
+#  Level-one cell
+# ----------------------------------------------------------------------------
+#  The 65 nm level-one cell of "Dynamic Stability Margin Analysis on SRAM"
+#  (Sections 2.2 to 2.4, model parameters of its Appendix B). Section 5.1.2
+#  gives its critical currents as 4.96e-4 A and -2.878e-4 A.
+
+LEVEL_ONE = dict(vdd=1.0, threshold=0.18, k_pmos=0.0005859472212, k_nmos=0.00123172235, smooth=100.0)
+
+
+def _smooth_ramp(x, smooth):
+    return np.logaddexp(0.0, smooth * x) / smooth
+
+
+def _level_one_currents(v1, v2, vdd, threshold, k_pmos, k_nmos, smooth):
+    """Net current into V1 from its pull-up (gate V2) and pull-down (gate V2)."""
+    ramp = lambda x: _smooth_ramp(x, smooth) ** 2  # noqa: E731
+    pull_up = k_pmos * (ramp(vdd - v2 - threshold) - ramp(v1 - v2 - threshold))
+    pull_down = k_nmos * (ramp(v2 - threshold) - ramp(v2 - v1 - threshold))
+    return pull_up - pull_down
+
+
+def _level_one_ncurve(points=201):
+    """Current injected into V1 that holds it at each swept voltage."""
+    voltage = np.linspace(0.0, LEVEL_ONE["vdd"], points)
+    current = []
+    for v1 in voltage:
+        v2 = brentq(lambda v: _level_one_currents(v, v1, **LEVEL_ONE), -0.2, 1.2, xtol=1e-14)
+        current.append(-_level_one_currents(v1, v2, **LEVEL_ONE))
+    return voltage, np.array(current)
+
+
+def test_level_one_cell_critical_currents():
+    voltage, current = _level_one_ncurve()
+    result = critical_current(voltage, current)
+    assert result.high.current == pytest.approx(4.96e-4, rel=0.005)
+    assert result.low.current == pytest.approx(-2.878e-4, rel=0.005)
+    assert result.high.voltage == pytest.approx(0.3533, abs=0.002)
+    assert result.low.voltage == pytest.approx(0.537, abs=0.002)
+    assert result.critical == pytest.approx(2.878e-4, rel=0.005)
+
+
+def test_level_one_cell_newton_converges_quickly():
+    voltage, current = _level_one_ncurve(points=51)
+    result = critical_current(voltage, current)
+    assert result.high.steps <= 10 and result.low.steps <= 10
+    assert result.high.current == pytest.approx(4.96e-4, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+#  N-curve peaks
+# ----------------------------------------------------------------------------
+
+def _cubic_peaks(scale, root):
+    """Analytic extremes of scale * v (v - root) (v - 1)."""
+    coefficients = scale * np.poly([0.0, root, 1.0])
+    turns = np.roots(np.polyder(coefficients))
+    return sorted(np.polyval(coefficients, turns))
+
+
+def test_cubic_curve_gives_analytic_peaks():
+    voltage = np.linspace(0.0, 1.0, 41)
+    current = 3e-6 * voltage * (voltage - 0.3) * (voltage - 1.0)
+    low, high = _cubic_peaks(3e-6, 0.3)
+    result = critical_current(voltage, current)
+    assert result.high.current == pytest.approx(high, rel=1e-4)
+    assert result.low.current == pytest.approx(low, rel=1e-4)
+
+
+@pytest.mark.parametrize("root", [0.3, 0.7])
+def test_unequal_peaks_in_both_orders(root):
+    voltage = np.linspace(0.0, 1.0, 61)
+    current = 2e-6 * voltage * (voltage - root) * (voltage - 1.0)
+    smaller = min(abs(peak) for peak in _cubic_peaks(2e-6, root))
+
+    forward = critical_current(voltage, current)
+    mirrored = critical_current(voltage, -current[::-1])
+    reversed_sweep = critical_current(voltage[::-1], current[::-1])
+
+    for result in (forward, mirrored, reversed_sweep):
+        assert result.critical == pytest.approx(smaller, rel=1e-4)
+    assert forward.high.current == pytest.approx(-mirrored.low.current, rel=1e-6)
+    assert forward.low.current == pytest.approx(-mirrored.high.current, rel=1e-6)
+
+
+def test_positive_peak_smaller_is_chosen():
+    voltage = np.linspace(0.0, 1.0, 61)
+    current = 2e-6 * voltage * (voltage - 0.3) * (voltage - 1.0)
+    result = critical_current(voltage, current)
+    assert result.high.current < -result.low.current
+    assert result.critical == pytest.approx(result.high.current)
+
+
+def test_cell_without_second_state_has_no_margin():
+    voltage = np.linspace(0.0, 1.0, 41)
+    current = 1e-6 * voltage * (1.5 - voltage)
+    result = critical_current(voltage, current)
+    assert result.critical == 0.0
+
+
+def test_unsorted_sweep_is_refused():
+    voltage = np.array([0.0, 0.2, 0.1, 0.3, 0.4, 0.5])
+    with pytest.raises(ValueError):
+        critical_current(voltage, np.sin(voltage))
+
+
+# ----------------------------------------------------------------------------
+#  ngspice output
+# ----------------------------------------------------------------------------
+
+def test_written_ncurve_reads_and_measures():
+    scale, table = read_sweep(CASES / "ncurve_cubic.txt", 2, min_points=20)
+    assert scale.size == 41 and table.shape == (41, 2)
+    result = critical_current(table[:, 0], -table[:, 1])
+    low, high = _cubic_peaks(-2e-6, 0.4)
+    assert result.high.current == pytest.approx(high, rel=1e-3)
+    assert result.low.current == pytest.approx(low, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", [
+    "ncurve_truncated.txt",
+    "ncurve_garbled.txt",
+    "ncurve_short_row.txt",
+    "ncurve_nan.txt",
+    "ncurve_unsorted.txt",
+    "ncurve_header_only.txt",
+    "no_such_file.txt",
+])
+def test_bad_output_fails(name):
+    with pytest.raises(OutputError):
+        read_sweep(CASES / name, 2, min_points=20)
+
+
+def test_too_few_points_fail():
+    with pytest.raises(OutputError):
+        read_sweep(CASES / "ncurve_cubic.txt", 2, min_points=100)
+
+
+def test_wrong_column_count_fails():
+    with pytest.raises(OutputError):
+        read_columns(CASES / "ncurve_cubic.txt", 4)
+
+
+def test_echoed_values_must_be_there_once():
+    assert values("RAIL 0.5 1e-9\n", "RAIL") == [0.5, 1e-9]
+    with pytest.raises(SimulationError):
+        values("nothing here\n", "RAIL")
+    with pytest.raises(SimulationError):
+        values("RAIL 0.5 x\n", "RAIL")
+
+
+# ----------------------------------------------------------------------------
+#  Separatrix and critical time
+# ----------------------------------------------------------------------------
+
+def _symmetric_settles_high(q, qb, duration=8.0, step=0.02):
+    """Two equal inverters, integrated from each start at once."""
+    def inverter(x):
+        return 1.0 / (1.0 + np.exp((x - 0.5) / 0.05))
+
+    def rate(state):
+        a, b = state
+        return np.array([inverter(b) - a, inverter(a) - b])
+
+    state = np.array([q, qb], dtype=float)
+    for _ in range(int(duration / step)):
+        k1 = rate(state)
+        k2 = rate(state + 0.5 * step * k1)
+        k3 = rate(state + 0.5 * step * k2)
+        k4 = rate(state + step * k3)
+        state = state + step / 6.0 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return state[0] > state[1]
+
+
+def test_symmetric_cell_gives_diagonal_separatrix():
+    q, qb = trace_separatrix(_symmetric_settles_high, np.linspace(0.2, 0.8, 7), 0.0, 1.0, iterations=18)
+    np.testing.assert_allclose(qb, q, atol=1e-3)
+    cubic = fit_cubic(q, qb)
+    assert np.polyval(cubic, 0.5) == pytest.approx(0.5, abs=1e-3)
+    slope = np.polyval(np.polyder(cubic), 0.5)
+    assert math.degrees(math.atan(slope)) == pytest.approx(45.0, abs=0.5)
+
+
+def test_separatrix_range_must_cross():
+    with pytest.raises(ValueError):
+        trace_separatrix(_symmetric_settles_high, np.array([0.3, 0.6]), 0.7, 1.0)
+
+
+def test_crossing_time_of_relaxing_state():
+    tau = 2e-10
+    time = np.linspace(0.0, 1e-9, 2001)
+    q = np.exp(-time / tau)
+    qb = 1.0 - q
+    crossed = crossing_time(time, q, qb, [0.0, 0.0, 1.0, 0.0])
+    assert crossed == pytest.approx(tau * math.log(2.0), rel=1e-3)
+
+
+def test_crossing_time_of_charged_node():
+    capacitance, current = 1e-15, 2e-7
+    time = np.linspace(0.0, 4e-9, 401)
+    q = 0.7 - current * time / capacitance
+    qb = np.full_like(time, 0.3)
+    assert crossing_time(time, q, qb, [0.0, 0.0, 1.0, 0.0]) == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_crossing_outside_traced_span_fails():
+    time = np.linspace(0.0, 4e-9, 401)
+    q = 0.7 - 2e-7 * time / 1e-15
+    qb = np.full_like(time, 0.3)
+    assert crossing_time(time, q, qb, [0.0, 0.0, 1.0, 0.0], span=(0.2, 0.8)) == pytest.approx(2e-9, rel=1e-6)
+    with pytest.raises(ValueError):
+        crossing_time(time, q, qb, [0.0, 0.0, 1.0, 0.0], span=(0.4, 0.8))
+
+
+def test_crossing_time_needs_a_crossing():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        crossing_time(time, np.full(11, 0.8), np.full(11, 0.1), [0.0, 0.0, 1.0, 0.0])

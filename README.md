@@ -1,0 +1,75 @@
+# TyrSleepRam
+
+TyrSleepRam is a 16-word by 16-bit single-port retention SRAM hard macro on
+IHP SG13G2, built from sg13_lv MOS only. It keeps a power-management chip's
+configuration and fault log through sleep. In sleep the array header turns off
+and a stack of two diode-connected NMOS holds the array rail where its current
+equals the array leakage. The clamp uses the same lv NMOS as the cell
+pull-downs, so the retention rail follows the array leakage over process and
+temperature. The cell and the clamp are sized together from the critical
+current of the cell's N-curve under mismatch, on the rail that the clamp sets.
+The periphery sits on its own gated rail and collapses in sleep.
+
+```
+ VDD ──┬───────────────┬──────────────────────────────┬──────── always on
+       │ HDRA ‖ CLAMP  │ HDRP                         │ VDDC
+       │   (VDDA)      │   (VDDP)                     │
+ A[3:0] ─► registers, predecode, 16 NAND2 + WL driver ──WL[15:0]── WL clamps (ISO)
+ CLK, CS, WE ─► timing: PRE_N, WLEN, WDE, SAE                  │
+ D[15:0] ─► 16 columns: precharge, write driver ─BL/BLB─ 16 x 16 6T array (VDDA)
+            sense amplifier, output latch ─► Q_CORE ─► isolation (VDDC) ─► Q[15:0]
+ SLP_A, SLP_P, ISO, READY ─► from the bench until the sequencer is added
+```
+
+## Status
+
+The whole macro is built at transistor level from xschem leaf cells and
+hand-written SPICE above them. The sleep and wake sequencer, the real-number
+model, the drawn array and the planted faults are not built yet. Until the
+sequencer exists, every bench drives SLP_A, SLP_P, ISO and READY itself, with
+the timing of the sequencer's state table. Everything not met or not built is
+listed in `signoff/pending`.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, xschem and the `signoff` command
+must be installed. Then:
+
+```
+python3 -m pip install -r requirements.txt
+make
+```
+
+## Running
+
+The main job, the retention bench at the typical corner, prints its figures:
+
+```
+signoff sim signoff/tyrsleepram.toml retention --corner tt
+```
+
+The tests (pytest, then `signoff run` on every configuration in `signoff/`):
+
+```
+make test
+```
+
+`signoff` is the sign-off tool that the project needs. Only a run whose last
+line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed
+items that all stand in `signoff/pending`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells |
+| `spice/` | hand-written SPICE above the leaves, and the generated array |
+| `benches/` | ngspice decks and command benches |
+| `dsm/` | critical current and critical time measurement |
+| `tests/` | pytest tests and their inputs |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | datasheet, design review and design failures |
