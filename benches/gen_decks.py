@@ -44,19 +44,20 @@ def rw_deck():
     saves.append(f"v({s.MACRO_PROBE}.sae)")
     control = [s.strobe_checks([(t, data) for t, data, _ in reads])]
     control.append(s.access_checks(reads))
-    control.append("* unselected wordlines")
-    control.append("let wordlines = " + " + ".join(s.wordline_probe(row) for row in range(s.WORDS)))
-    for row in range(s.WORDS):
-        control.append(f"let unselected{row} = wordlines - {s.wordline_probe(row)}")
+    control.append("* highest unselected wordline in each access")
     control.append("let glitch = 0")
     for index, (edge_time, word) in enumerate(accesses):
-        name = f"g{index}"
-        control.append(f"meas tran {name} max unselected{word} from={edge_time:.4e} to={edge_time + s.PERIOD - s.STROBE:.4e}")
-        control.append(f"if {name} gt glitch")
-        control.append(f"let glitch = {name}")
-        control.append("end")
+        for row in range(s.WORDS):
+            if row == word:
+                continue
+            name = f"g{index}_{row}"
+            control.append(f"meas tran {name} max {s.wordline_probe(row)} "
+                           f"from={edge_time:.4e} to={edge_time + s.PERIOD - s.STROBE:.4e}")
+            control.append(f"if {name} gt glitch")
+            control.append(f"let glitch = {name}")
+            control.append("end")
     control.append("* bitline split at each sense enable, signed by the expected bit")
-    control.append("let split = 1")
+    control.append("let split = 10")
     for bit in range(s.BITS):
         control.append(f"let split{bit} = v({s.MACRO_PROBE}.bl{bit}) - v({s.MACRO_PROBE}.blb{bit})")
     for index, (edge_time, expected, _) in enumerate(reads):
@@ -79,6 +80,28 @@ def rw_deck():
                   saves, "\n".join(control), stop)
 
 
+def rail_currents():
+    """Control lines for the currents into VDDA at the last time point.
+
+    The array's share is summed over every pull-up, whose source and well are
+    the only array terminals on VDDA, so it is found apart from the clamp's.
+    The PSP model reports a PMOS terminal current with the sign of its type,
+    so the PMOS lines take the opposite sign to the NMOS line.
+    """
+    core = f"n.{s.MACRO_PROBE}"
+    lines = [
+        f"let clamp_na = -1e9 * @{core}.xclamp.xmd2.nsg13_lv_nmos[ise]",
+        f"let header_na = 1e9 * @{core}.xheader_array.xmhdr.nsg13_lv_pmos[ide]",
+        "let array_na = 0",
+    ]
+    for row in range(s.WORDS):
+        for column in range(s.BITS):
+            for device in ("xmpu1", "xmpu2"):
+                name = f"@{core}.xarray.xr{row}c{column}.{device}.nsg13_lv_pmos"
+                lines.append(f"let array_na = array_na - 1e9 * ({name}[ise] + {name}[ibe])")
+    return lines
+
+
 def sleep_deck():
     timeline = s.Timeline(state="SLEEP")
     timeline.hold(1e-6)
@@ -97,13 +120,20 @@ def sleep_deck():
         "let vddp_v = vddp_end",
         "let current_ua = -ivdd * 1e6",
         "let vddc_current_ua = -ivddc * 1e6",
+    ] + rail_currents() + [
+        "let feed_na = clamp_na + header_na",
+        "let agreement_pct = 100 * abs(feed_na - array_na) / array_na",
         'echo "rail_v = $&rail_v"',
         'echo "vddp_v = $&vddp_v"',
         'echo "vdda_drift_mv_us = $&vdda_drift"',
         'echo "vddp_drift_mv_us = $&vddp_drift"',
         'echo "vddc_current_ua = $&vddc_current_ua"',
+        'echo "clamp_na = $&clamp_na"',
+        'echo "header_na = $&header_na"',
+        'echo "array_na = $&array_na"',
+        'echo "agreement_pct = $&agreement_pct"',
         "* current reported only from settled rails",
-        "if vdda_drift lt 1 and vddp_drift lt 1",
+        "if vdda_drift lt 1 and vddp_drift lt 1 and agreement_pct lt 5",
         'echo "current_ua = $&current_ua"',
         "else",
         'echo "rails still drifting, no sleep current reported"',
@@ -112,7 +142,7 @@ def sleep_deck():
     extra = "* sleep equilibrium: both headers off, cells on their stored data\n"
     extra += s.cell_states(stored_pattern())
     return s.deck("sleep: supply current and array rail in sleep equilibrium", timeline, extra,
-                  saves, "\n".join(control), stop)
+                  saves, "\n".join(control), stop, asleep=True)
 
 
 def wake_deck():
@@ -135,6 +165,8 @@ def wake_deck():
     saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)"]
     control = [s.strobe_checks([(read_edge, expected)], counter="read_errors")]
     control.append(f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}")
+    control.append("let vdda_start = v(xmacro.xcore.vdda)[0]")
+    control.append("let rail_step_mv = 1000 * abs(vdda_request - vdda_start)")
     control.append(f"meas tran vdda_ready find v(xmacro.xcore.vdda) at={ready_time:.4e}")
     control.append(f"meas tran vddp_ready find v(xmacro.xcore.vddp) at={ready_time:.4e}")
     control.append("let q_idle = 0")
@@ -154,7 +186,9 @@ def wake_deck():
         "let wake_ns = wake * 1e9",
         "let q_before_read_pct = 100 * q_idle / vsupply",
         'echo "read_errors = $&read_errors"',
+        'echo "vdda_start_v = $&vdda_start"',
         'echo "vdda_request_v = $&vdda_request"',
+        'echo "rail_step_mv = $&rail_step_mv"',
         'echo "vdda_ready_v = $&vdda_ready"',
         'echo "vddp_ready_v = $&vddp_ready"',
         'echo "q_before_read_pct = $&q_before_read_pct"',
@@ -168,7 +202,7 @@ def wake_deck():
     extra = "* sleep equilibrium: both headers off, cells on their stored data\n"
     extra += s.cell_states(stored)
     return s.deck("wake: wake request to the first correct read", timeline, extra,
-                  saves, "\n".join(control), stop)
+                  saves, "\n".join(control), stop, asleep=True)
 
 
 def power_deck():

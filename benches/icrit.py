@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dsm import critical_current, read_sweep                # noqa: E402
-from dsm.spice import SimulationError, conditions, run, values  # noqa: E402
+from dsm.spice import SimulationError, conditions, deck_head, run, values  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -27,12 +27,7 @@ def array_deck(settings, title):
     the sweep keeps the mismatch draw of the same sample.
     """
     guess = 0.6 * settings["vdd"]
-    lines = [
-        f"* {title}",
-        f".include \"{settings['header']}\"",
-        f".include \"{settings['netlist']}\"",
-        ".options method=gear reltol=1e-4",
-        "",
+    lines = deck_head(settings, title) + [
         "* supplies, sleep asserted",
         "vdd vdd 0 {vdd}",
         "vslp slp 0 {vdd}",

@@ -70,8 +70,8 @@ def wake_timeline():
     return timeline, request, reads
 
 
-def write_deck(path, title, timeline, extra, save, control, stop, header, netlist):
-    text = s.deck(title, timeline, extra, save, control, stop)
+def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, asleep=False):
+    text = s.deck(title, timeline, extra, save, control, stop, asleep)
     text = text.replace(s.includes(), s.includes(os.getcwd()))
     title_line, rest = text.split("\n", 1)
     with open(path, "w") as handle:
@@ -134,7 +134,7 @@ def main():
     extra = "* sleep equilibrium from the entry run's final cell states\n" + s.cell_states(held)
     wake = os.path.join(folder, "wake.sp")
     write_deck(wake, "retention wake: held data woken and read back", timeline, extra,
-               saves, "\n".join(control), timeline.end(), header, netlist)
+               saves, "\n".join(control), timeline.end(), header, netlist, asleep=True)
     text = run(folder, wake)
 
     print(f"errors = {figure(text, 'errors'):g}")

@@ -7,6 +7,12 @@ PERIOD = 20e-9
 EDGE = 100e-12
 SETTLE = 0.3e-9
 STROBE = 1.0e-9
+MAX_STEP = "100p"
+
+# The sleep operating point at -40 C balances picoampere leakage and does not
+# converge at the looser tolerance.
+ACTIVE_RELTOL = "1e-3"
+SLEEP_RELTOL = "1e-4"
 WORDS = 16
 BITS = 16
 
@@ -203,7 +209,7 @@ def quiet(control):
                      for line in control.split("\n"))
 
 
-def deck(title, timeline, extra, save, control, stop):
+def deck(title, timeline, extra, save, control, stop, asleep=False):
     """A whole deck: fixture, sources, initial hints and the control block."""
     lines = [
         f"* {title}",
@@ -216,13 +222,14 @@ def deck(title, timeline, extra, save, control, stop):
         "",
         extra,
         "",
-        "* the macro runs take minutes, so the time step follows a looser tolerance",
-        ".option reltol=1e-3 klu",
+        "* Looser tolerances keep a macro run to minutes. With the default vntol and a",
+        "* 500 ps step limit the time step collapsed when all sense amplifiers fired.",
+        f".option reltol={SLEEP_RELTOL if asleep else ACTIVE_RELTOL} vntol=1e-5 klu",
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(save),
-        f"tran 1n {stop:.4e} 0 500p",
+        f"tran 1n {stop:.4e} 0 {MAX_STEP}",
         "let vsupply = @vvdd[dc]",
         "let vhalf = vsupply / 2",
         quiet(control),

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from icrit import rail_and_margin                               # noqa: E402
 from dsm import crossing_time, fit_cubic, read_columns, read_sweep, trace_separatrix  # noqa: E402
-from dsm.spice import SimulationError, conditions, run           # noqa: E402
+from dsm.spice import SimulationError, conditions, deck_head, run  # noqa: E402
 
 SEPARATRIX_POINTS = 11
 BISECTIONS = 14
@@ -22,12 +22,7 @@ PULSE_TIME = "10n"
 
 def cell_deck(settings, title, rail, cells, analysis, probes):
     """Cells on a rail held at the clamp's value, bitlines floating."""
-    lines = [
-        f"* {title}",
-        f".include \"{settings['header']}\"",
-        f".include \"{settings['netlist']}\"",
-        ".options method=gear reltol=1e-4",
-        "",
+    lines = deck_head(settings, title) + [
         f"vrail vdda 0 {rail:.6f}",
     ]
     lines += cells

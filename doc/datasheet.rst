@@ -88,7 +88,79 @@ ISO rises one edge before the headers turn off and falls two edges after they
 turn on, so no wordline rises while VDDA or VDDP is low. In sleep the bitlines
 float, the registers lose their state and the output latches are cleared.
 
-RAIL_SECTION
+3.3 Retention rail
+------------------
+
+In sleep VDDA settles where the current of the clamp and the off header
+equals the leakage of the array. The clamp is two diode-connected NMOS of
+W = 1.0 um and L = 1.0 um in series, with their body at VSS. The large gate
+area keeps the clamp's threshold mismatch small, and the body at VSS raises
+the threshold of both devices by the body effect, which lowers the rail and
+the sleep current at ff. The cell uses pull-ups of 0.15/0.50 um, pull-downs
+of 0.30/0.13 um and access devices of 0.15/0.13 um. The long pull-up cuts
+PMOS leakage and keeps the pull-up weaker than the access device for writes.
+
+The critical current is the smaller N-curve peak of one cell on the rail that
+the clamp sets for a sleeping 16 x 16 array at the same corner. The following
+table gives the rail and the nominal critical current at 1.08 V. Each figure
+comes from the schematic, by
+``signoff sim signoff/tyrsleepram.toml icrit --corner C --samples 0`` with
+``--at vdd=1.08`` added for tt and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Rail V_ret (V)
+     - Critical current (nA)
+   * - tt
+     - 27
+     - 0.722
+     - 1914
+   * - ss
+     - -40
+     - 0.667
+     - 831
+   * - ff
+     - 105
+     - 0.612
+     - 1487
+   * - sf
+     - -40
+     - 0.652
+     - 1695
+   * - fs
+     - 105
+     - 0.652
+     - 1015
+
+Ten fixed mismatch seeds of the same bench
+(``signoff sim signoff/tyrsleepram.toml icrit --corner C --samples 10``) give
+the smallest critical currents below. The rail moves with the mismatch of the
+clamp and of every cell of the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail over 10 seeds (V)
+     - Critical current over 10 seeds (nA)
+   * - ss
+     - SS10_RAIL
+     - SS10_ICRIT
+   * - fs
+     - 0.640 to 0.652
+     - 902 to 1050
+
+At ss, -40 C and at fs, 105 C the rail stays high enough for a critical
+current far above the 50 nA limit and the 100 nA target. At ff, 105 C the rail
+is 0.804 V at 1.32 V, and the sleep current is given in Section 4.
+
+The critical time, the time for a pulse of twice the critical current to carry
+the cell across its separatrix, is 0.531 ns at tt on the 0.816 V rail of
+1.2 V (``signoff sim signoff/tyrsleepram.toml tcrit --corner tt``). It misses
+the 1 ns stretch goal.
 
 4 Characteristics
 =================

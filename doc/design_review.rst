@@ -26,6 +26,9 @@ fix and the bench or run that covers each. No limit was eased for any of them.
        both headers off and the cells nodeset to their data, CLK held.
      - ``sleep``, ``wake`` and ``retention`` print the array rail at the wake
        request (``vdda_request_v``) for comparison with ``sleep.rail_v``.
+       ``wake`` also prints its step from its own DC rail
+       (``rail_step_mv``), held to 10 mV by the project row
+       ``wake_rail_held``.
    * - 2
      - A write accepted on the edge that samples SLEEP is cut off by ISO.
      - high
@@ -65,7 +68,8 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - VDDA, VDDP and the bitlines start from one DC solution with both
        headers off.
      - ``sleep`` reports ``current_ua`` only where both rails drift by less
-       than 1 mV/us and prints both drifts.
+       than 1 mV/us and the current fed into VDDA by clamp and HDRA agrees
+       with the array's own current, summed over its pull-ups, within 5%.
    * - 8
      - A counted wake cannot catch a narrow header, so a planted header fault
        moves no row.
@@ -81,3 +85,58 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - Budget rescaled per simulated cycle, sleep holds with CLK held, long
        benches set ``minutes``.
      - CPU time of every bench from the sign-off logs, in the datasheet.
+
+2 Second review
+===============
+
+A second reading of the plan and the requirements gave four more cases. Each
+was checked with the shortest run that shows it, and is listed below with its
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Outcome
+     - Fix
+     - Covered by
+   * - 1
+     - A write requested with CS = WE = 1 on the edge after the SLEEP edge,
+       while READY is 0, starts while ISO is still 0 and is cut off when ISO
+       rises.
+     - fixed
+     - The request register takes CS & READY, so no access starts while
+       READY is 0.
+     - ``retention`` holds CS = WE = 1 with the inverse data of word 0 on the
+       two edges after the SLEEP edge, and compares the cells at the end of
+       its entry run with the written pattern (``entry_errors``).
+   * - 2
+     - No bench measures the split at SAE or the sense amplifier offset, so
+       an early SAE passes every row while a share of macros misreads.
+     - fixed
+     - Bench ``sense`` finds the amplifier offset by bisection under
+       fixed-seed mismatch. ``rw`` prints the smallest split at SAE over all
+       reads.
+     - Project rows ``sense_offset`` (sigma of 30 samples at most 10 mV at
+       every corner) and ``sense_split`` (at least 90 mV, six sigmas of
+       10 mV plus 30 mV, at every corner).
+   * - 3
+     - The retention bench started its sleep with the cells set to the
+       intended pattern, so a cell lost on entry into sleep read back
+       correctly.
+     - fixed
+     - The entry run goes past header turn-off, and the sleep run starts
+       from the cell states that the entry run ended with.
+     - ``retention`` prints ``entry_errors`` and compares its read-back with
+       the pattern.
+   * - 4
+     - A wake request one cycle after the SLEEP request waits for the
+       sequencer to reach SLEEP, and the first read comes 114 to 124 ns
+       after the request.
+     - not built yet
+     - The sequencer goes from DRAIN back to ACTIVE, and from ISOLATE to
+       WAKE, when SLEEP is sampled 0.
+     - The one-cycle SLEEP pulse in the sequencer bench, listed with the
+       sequencer in ``signoff/pending``.

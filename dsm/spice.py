@@ -33,6 +33,17 @@ def conditions():
     }
 
 
+def deck_head(settings, title):
+    """Title, kit header, netlist under test and simulator options."""
+    return [
+        f"* {title}",
+        f".include \"{settings['header']}\"",
+        f".include \"{settings['netlist']}\"",
+        ".options method=gear reltol=1e-4",
+        "",
+    ]
+
+
 def run(folder, name, deck, timeout=600):
     """Write `deck` as NAME.sp in `folder`, run ngspice and return its log."""
     folder = Path(folder)
