@@ -15,8 +15,9 @@ and a stack of two diode-connected NMOS between VDD and VDDA (the clamp) holds
 VDDA where the clamp current equals the array leakage. The clamp is built from
 the same lv NMOS as the cell pull-downs, so the retention rail follows the array
 leakage over process and temperature. The periphery sits on VDDP, whose header
-HDRP turns off in sleep. The output isolation gates sit on the always-on supply
-VDDC.
+HDRP turns off in sleep, and a small NMOS driven by the header gate then holds
+VDDP at VSS, so no periphery node floats. The output isolation gates sit on
+the always-on supply VDDC.
 
 2 Pins
 ======
@@ -147,15 +148,18 @@ clamp and of every cell of the array.
      - Rail over 10 seeds (V)
      - Critical current over 10 seeds (nA)
    * - ss
-     - SS10_RAIL
-     - SS10_ICRIT
+     - 0.661 to 0.671
+     - 755 to 901
    * - fs
      - 0.640 to 0.652
      - 902 to 1050
 
 At ss, -40 C and at fs, 105 C the rail stays high enough for a critical
-current far above the 50 nA limit and the 100 nA target. At ff, 105 C the rail
-is 0.804 V at 1.32 V, and the sleep current is given in Section 4.
+current far above the 50 nA limit and the 100 nA target. At ff, 105 C and
+1.32 V the rail is 0.804 V in this bench (``icrit --corner ff``). In the whole
+macro the bitlines sit at VSS in sleep and draw more leakage through the
+access devices, so the sleep bench gives 0.791 V there. The sleep current is
+given in Section 4.
 
 The critical time, the time for a pulse of twice the critical current to carry
 the cell across its separatrix, is 0.531 ns at tt on the 0.816 V rail of
@@ -165,7 +169,89 @@ the 1 ns stretch goal.
 4 Characteristics
 =================
 
-CHAR_SECTION
+The figures below were simulated on the schematic netlists with estimated
+wire loads, by the benches of ``signoff/tyrsleepram.toml`` under
+``signoff run`` in CI. No layout is drawn yet, so none comes from an
+extracted netlist, and no figure comes from the model. Where a row runs at
+several corners, the worst value is given with its corner.
+
+4.1 Access
+----------
+
+The access figures are given in the following table, at 1.08 V unless noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Corner
+   * - Wrong bits, checkerboard and inverse (``rw.errors``)
+     - 0
+     - 0 at every corner
+     - all
+   * - Read access, clock edge to last correct Q (``rw.access_ns``)
+     - at most 6 ns
+     - RW_ACCESS
+     - ss, 105 C
+   * - Highest unselected wordline (``rw.wl_unselected_pct``)
+     - at most 10% of VDD
+     - WL_PCT
+     - ff
+   * - Smallest bitline split at SAE (``rw.split_mv``)
+     - at least 90 mV
+     - SPLIT_MV
+     - sf
+   * - Sense amplifier offset, sigma of 30 samples (``sense.offset_mv``)
+     - at most 10 mV
+     - SENSE_SIGMA
+     - ss
+   * - Average supply current at 50 MHz, tt, 1.2 V (``power.avg_current_ua``)
+     - at most 150 uA
+     - POWER_TT
+     - tt
+
+4.2 Sleep and wake
+------------------
+
+The sleep and wake figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Corner
+   * - Wrong bits after sleep and wake (``retention.errors``)
+     - 0
+     - 0 at every corner
+     - all
+   * - Sleep current, ff, 1.32 V, 105 C (``sleep.current_ua``)
+     - at most 1.5 uA
+     - SLEEP_FF
+     - ff
+   * - Array rail in sleep (``sleep.rail_v``)
+     - none
+     - RAIL_RANGE
+     - all
+   * - Wake request to first correct read, ss, -40 C (``wake.wake_ns``)
+     - at most 100 ns
+     - WAKE_SS
+     - ss
+   * - Highest Q from READY to the first read (``wake.q_before_read_pct``)
+     - at most 10% of VDD
+     - Q_PCT
+     - all
+   * - Smallest critical current, 100 samples (``icrit.icrit_na``)
+     - at least 50 nA
+     - ICRIT
+     - ss
+
+In the sleep bench the current that clamp and HDRA feed into VDDA agrees with
+the array's own current within 0.7% at every corner, and both rails drift by
+less than 0.01 mV/us.
 
 5 Area
 ======

@@ -121,7 +121,8 @@ outcome.
        reads.
      - Project rows ``sense_offset`` (sigma of 30 samples at most 10 mV at
        every corner) and ``sense_split`` (at least 90 mV, six sigmas of
-       10 mV plus 30 mV, at every corner).
+       10 mV plus 30 mV, at every corner). The split is taken on nominal
+       devices; its mismatch run is listed in ``signoff/pending``.
    * - 3
      - The retention bench started its sleep with the cells set to the
        intended pattern, so a cell lost on entry into sleep read back
