@@ -136,6 +136,13 @@ comes from the schematic, by
      - 0.652
      - 1015
 
+The N-curves of these runs are shown in the following figure. It was made
+by ``python3 doc/plot_ncurve.py doc/ncurve.png CORNER=FOLDER ...`` from the
+``ncurve.txt`` that each run left in its folder.
+
+.. image:: ncurve.png
+   :alt: N-curves of the cell on the retention rail at the five corners
+
 Ten fixed mismatch seeds of the same bench
 (``signoff sim signoff/tyrsleepram.toml icrit --corner C --samples 10``) give
 the smallest critical currents below. The rail moves with the mismatch of the
@@ -170,8 +177,8 @@ the 1 ns stretch goal.
 =================
 
 The figures below were simulated on the schematic netlists with estimated
-wire loads, by the benches of ``signoff/tyrsleepram.toml`` under
-``signoff run`` in CI. No layout is drawn yet, so none comes from an
+wire loads, by the benches of ``signoff/tyrsleepram.toml`` in one CI run of
+``signoff run`` on a clean clone. No layout is drawn yet, so none comes from an
 extracted netlist, and no figure comes from the model. Where a row runs at
 several corners, the worst value is given with its corner.
 
@@ -193,23 +200,23 @@ The access figures are given in the following table, at 1.08 V unless noted.
      - all
    * - Read access, clock edge to last correct Q (``rw.access_ns``)
      - at most 6 ns
-     - RW_ACCESS
+     - 4.04 ns
      - ss, 105 C
    * - Highest unselected wordline (``rw.wl_unselected_pct``)
      - at most 10% of VDD
-     - WL_PCT
+     - 1.57%
      - ff
    * - Smallest bitline split at SAE (``rw.split_mv``)
      - at least 90 mV
-     - SPLIT_MV
-     - sf
+     - 981 mV
+     - ss
    * - Sense amplifier offset, sigma of 30 samples (``sense.offset_mv``)
      - at most 10 mV
-     - SENSE_SIGMA
+     - 5.56 mV
      - ss
    * - Average supply current at 50 MHz, tt, 1.2 V (``power.avg_current_ua``)
      - at most 150 uA
-     - POWER_TT
+     - 102.0 uA
      - tt
 
 4.2 Sleep and wake
@@ -230,30 +237,112 @@ The sleep and wake figures are given in the following table.
      - all
    * - Sleep current, ff, 1.32 V, 105 C (``sleep.current_ua``)
      - at most 1.5 uA
-     - SLEEP_FF
+     - 0.576 uA
      - ff
    * - Array rail in sleep (``sleep.rail_v``)
      - none
-     - RAIL_RANGE
+     - 0.648 to 0.810 V
      - all
    * - Wake request to first correct read, ss, -40 C (``wake.wake_ns``)
      - at most 100 ns
-     - WAKE_SS
+     - 72.6 ns
      - ss
    * - Highest Q from READY to the first read (``wake.q_before_read_pct``)
      - at most 10% of VDD
-     - Q_PCT
+     - 0.003%
      - all
    * - Smallest critical current, 100 samples (``icrit.icrit_na``)
      - at least 50 nA
-     - ICRIT
+     - 656 nA
      - ss
+
+The critical current over the 100 fixed mismatch samples of the CI run is
+given per corner in the following table, at 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest (nA)
+     - Mean (nA)
+   * - tt
+     - 1617
+     - 1844
+   * - ss
+     - 656
+     - 841
+   * - ff
+     - 1273
+     - 1430
+   * - sf
+     - 1184
+     - 1669
+   * - fs
+     - 849
+     - 972
+
+The retention bench reads VDDA at the wake request within 0.1 mV of
+``sleep.rail_v`` at every corner (tt 0.8101 V, ss 0.6667 V, ff 0.7913 V,
+sf 0.6523 V, fs 0.6476 V).
 
 In the sleep bench the current that clamp and HDRA feed into VDDA agrees with
 the array's own current within 0.7% at every corner, and both rails drift by
 less than 0.01 mV/us.
 
-5 Area
-======
+5 Simulation time
+=================
+
+The following table gives the time of each bench in the CI run, summed over
+its runs. Every run is one single-threaded ngspice process, so the times are
+taken from the start and end times of each run's log files, and with one run
+on each core they stand for CPU time. The whole CI run took 40 minutes of
+wall time and 311 CPU minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total (min)
+     - Longest run (min)
+   * - rw
+     - 7
+     - 117.5
+     - 17.9
+   * - retention
+     - 5
+     - 78.9
+     - 16.8
+   * - icrit
+     - 500
+     - 48.8
+     - 0.2
+   * - sleep
+     - 6
+     - 36.5
+     - 6.1
+   * - wake
+     - 6
+     - 19.9
+     - 3.5
+   * - sense
+     - 150
+     - 7.7
+     - 0.1
+   * - power
+     - 1
+     - 3.6
+     - 3.6
+   * - tcrit
+     - 1
+     - 0.5
+     - 0.5
+
+One run each of rw, sleep and wake repeats the conditions of another,
+because a row with its own ``at`` settings is run apart from the corner
+itself.
+
+6 Area
+=======
 
 The array is not drawn yet, so no area is reported.

@@ -1,6 +1,6 @@
-==========================
+===========================
 TyrSleepRam design failures
-==========================
+===========================
 
 Each design failure met while building the macro is kept here with its cause
 and its fix, newest last.

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  plot_ncurve.py    N-curves of the retention cell per corner
+# ============================================================================
+"""Plots the N-curve that bench icrit wrote at each corner.
+
+Usage: python3 doc/plot_ncurve.py OUTPUT.png CORNER=RUN_FOLDER ...
+where each RUN_FOLDER holds the ncurve.txt of one icrit run.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from dsm import critical_current, read_sweep  # noqa: E402
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    output = sys.argv[1]
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+
+    for argument in sys.argv[2:]:
+        corner, folder = argument.split("=", 1)
+        voltage, table = read_sweep(os.path.join(folder, "ncurve.txt"), 2)
+        current = table[:, 1]
+        result = critical_current(voltage, current)
+        axes.plot(voltage, current * 1e6,
+                  label=f"{corner}: {result.critical * 1e9:.0f} nA")
+
+    axes.axhline(0.0, color="black", linewidth=0.5)
+    axes.set_xlabel("forced Q (V)")
+    axes.set_ylabel("injected current (uA)")
+    axes.set_title("N-curves on the retention rail, 1.08 V")
+    axes.legend(title="critical current", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    main()

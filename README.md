@@ -34,27 +34,29 @@ listed in `signoff/pending`.
 
 Every figure below was simulated on the schematic netlists, with estimated
 wire loads in place of extraction, since no layout is drawn and no model is
-built yet. Each was made by `signoff sim signoff/tyrsleepram.toml BENCH` with
-the corner options given in the last column, and CI repeats all of them in
-`signoff run`. The worst corner is given where a row runs at several.
+built yet. All come from one CI run, `.ci/run` on a clean clone, which ran
+`signoff run signoff/tyrsleepram.toml` in 40 minutes on 8 cores. The last
+column gives the bench and options that repeat a figure alone with
+`signoff sim signoff/tyrsleepram.toml`. The worst corner is given where a row
+runs at several.
 
 | Row | Limit | Result | Worst at | Run (BENCH and options) |
 |---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | `retention --corner tt` |
 | function | 0 bits | 0 bits at every corner | all five | `retention --corner C` |
 | checkerboard | 0 bits | 0 bits at every corner | all five | `rw --corner C --at vdd=1.08` |
-| read_access | 6 ns | RW_ACCESS | ss, 105 C | `rw --corner ss --at temp=-40`, `--at temp=105` |
-| critical_current | 50 nA | ICRIT | ss | `icrit --corner C --samples 100` |
-| sleep_current | 1.5 uA | SLEEP_FF | ff, 1.32 V, 105 C | `sleep --corner ff` |
-| wake_time | 100 ns | WAKE_SS | ss, -40 C | `wake --corner ss --at temp=-40` |
-| active_current | 150 uA | POWER_TT | tt, 1.2 V | `power --corner tt` |
-| sleep_rail (no limit) | | RAIL_RANGE | | `sleep --corner C` |
+| read_access | 6 ns | 4.04 ns (3.60 ns at -40 C) | ss, 105 C | `rw --corner ss --at temp=-40`, `--at temp=105` |
+| critical_current | 50 nA | 656 nA | ss, -40 C | `icrit --corner C --samples 100` |
+| sleep_current | 1.5 uA | 0.576 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
+| wake_time | 100 ns | 72.6 ns | ss, -40 C | `wake --corner ss --at temp=-40` |
+| active_current | 150 uA | 102.0 uA | tt, 1.2 V | `power --corner tt` |
+| sleep_rail (no limit) | | 0.648 to 0.810 V | | `sleep --corner C` |
 | critical_time_stretch | 1 ns (goal) | 0.531 ns, missed | tt | `tcrit --corner tt` |
-| sleep_current_stretch | 0.5 uA (goal) | SLEEP_FF, missed | ff | `sleep --corner ff` |
-| unselected_wordline | 10 % | WL_PCT | ff | `rw --corner C --at vdd=1.08` |
-| sense_split | 90 mV | SPLIT_MV | sf | `rw --corner C --at vdd=1.08` |
-| sense_offset | 10 mV sigma | SENSE_SIGMA | ss | `sense --corner C --samples 30` |
-| output_cleared | 10 % | Q_PCT | ff | `wake --corner C` |
+| sleep_current_stretch | 0.5 uA (goal) | 0.576 uA, missed | ff | `sleep --corner ff` |
+| unselected_wordline | 10 % | 1.57% | ff | `rw --corner C --at vdd=1.08` |
+| sense_split | 90 mV | 981 mV | ss, -40 C | `rw --corner C --at vdd=1.08` |
+| sense_offset | 10 mV sigma | 5.56 mV | ss | `sense --corner C --samples 30` |
+| output_cleared | 10 % | 0.003% | ff | `wake --corner C` |
 | wake_rail_held | 10 mV | under 0.01 mV | all five | `wake --corner C` |
 | model_wake_agreement | 20 % | not built | | |
 | sequencer rows | | not built | | |
