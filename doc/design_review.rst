@@ -62,7 +62,9 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - WLEN, WDE and SAE gated by !ISO, the request register takes
        CS & READY, WL clamps sized against a fully on driver at sf.
      - ``wake`` holds CS = WE = 1 with D the inverse of the stored word
-       through the wake and reads that word first.
+       through the wake and reads that word first. The same bench showed
+       the held inputs feeding the collapsed VDDP through the registers,
+       which now take their inputs on gates only (design failure 6).
    * - 7
      - Sleep current read while VDDP still falls, so a leaky HDRP can pass.
      - medium

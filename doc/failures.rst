@@ -74,3 +74,20 @@ junction into the n-well on the collapsed VDDP. Each register now takes D
 through an inverter, so the pins meet gates only, and the output is taken
 from the other side of the slave latch to keep its polarity. The wake bench
 at tt then starts at 0.8101 V, equal to the sleep bench's rail.
+
+7 Wordline check summed the unselected rows
+===========================================
+
+The first rw bench took the sum of all wordlines less the selected one, and
+reported 16.7 to 23.2% of VDD at every corner, above the 10% row. Fifteen
+unselected wordlines each about 12 mV off VSS add up to that. The bench
+now measures each unselected wordline on its own in every access, and the
+highest is 1.1 to 1.6% of VDD.
+
+8 Split figure capped at its start value
+========================================
+
+The smallest split was started at 1 V, and the bitlines at SAE are split by
+about 1 V at most corners, so rw printed exactly 1000 mV where every split
+was larger. The start value is now 10 V, and rw prints the real smallest
+split (981 to 1022 mV).

@@ -11,6 +11,7 @@ Xregister2  A2      CLKI    ADDRESS2  VDDP VSS in_flop
 Xregister3  A3      CLKI    ADDRESS3  VDDP VSS in_flop
 
 * complements
+* minimum gates: each drives four predecode inputs
 Xinvert0    ADDRESS0B  ADDRESS0  VDDP VSS sg13g2_inv_1
 Xinvert1    ADDRESS1B  ADDRESS1  VDDP VSS sg13g2_inv_1
 Xinvert2    ADDRESS2B  ADDRESS2  VDDP VSS sg13g2_inv_1
@@ -29,6 +30,7 @@ Xhigh2      HIGH2    ADDRESS3  ADDRESS2B VDDP VSS sg13g2_and2_1
 Xhigh3      HIGH3    ADDRESS3  ADDRESS2  VDDP VSS sg13g2_and2_1
 
 * predecode wires
+* estimated predecode wire along the 16 rows
 Xwirelow0   LOW0  VSS cparasitic C=5f
 Xwirelow1   LOW1  VSS cparasitic C=5f
 Xwirelow2   LOW2  VSS cparasitic C=5f

@@ -35,7 +35,8 @@ listed in `signoff/pending`.
 Every figure below was simulated on the schematic netlists, with estimated
 wire loads in place of extraction, since no layout is drawn and no model is
 built yet. All come from one CI run, `.ci/run` on a clean clone, which ran
-`signoff run signoff/tyrsleepram.toml` in 40 minutes on 8 cores. The last
+`signoff run signoff/tyrsleepram.toml` in 40 to 43 minutes on 8 cores (two
+runs, with equal figures). The last
 column gives the bench and options that repeat a figure alone with
 `signoff sim signoff/tyrsleepram.toml`. The worst corner is given where a row
 runs at several.
