@@ -8,6 +8,9 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 NEWTON_STEPS = 50
+DENSE_POINTS = 13
+COVERAGE = 0.01
+AGREEMENT = 2e-3
 
 
 @dataclass(frozen=True)
@@ -28,32 +31,95 @@ class CriticalCurrent:
         return max(0.0, min(self.high.current, -self.low.current))
 
 
-def critical_current(voltage, current, tolerance=1e-9):
+def critical_current(voltage, current, tolerance=1e-9, refine=None, points=DENSE_POINTS):
     """Find both N-curve peaks by Newton iteration on the spline slope.
 
     `voltage` is the swept node voltage and `current` the current injected
     into that node to hold it there. The positive peak is the largest
     injected current, the negative peak the largest extracted one.
+
+    A spline through a coarse sweep overshoots a steep peak, so with
+    `refine` each peak is measured again on a dense local sweep of the same
+    curve. `refine(windows, points)` takes a list of (start, stop) voltage
+    windows and returns one (voltage, current) table of at least `points`
+    rows for each, and Newton iteration then runs on the dense spline.
     """
+    voltage, current = _curve(voltage, current, "N-curve")
+    spline = CubicSpline(voltage, current)
+    if refine is None:
+        high = _peak(spline, voltage, current, +1.0, tolerance)
+        low = _peak(spline, voltage, current, -1.0, tolerance)
+        return CriticalCurrent(high=high, low=low)
+
+    points = int(points)
+    if points < 5:
+        raise ValueError("a dense sweep needs at least 5 points")
+    peaks = {}
+    spans = {}
+    for sign in (+1.0, -1.0):
+        signed = sign * current
+        index = int(np.argmax(signed))
+        if signed[index] <= 0.0:
+            peaks[sign] = Peak(voltage=float(voltage[index]), current=0.0, steps=0)
+        elif index == 0 or index == voltage.size - 1:
+            raise ValueError("N-curve peak lies at the end of the sweep")
+        else:
+            # the largest sample's neighbours bracket a single peak
+            spans[sign] = (index - 1, index + 1)
+
+    if spans:
+        signs = list(spans)
+        windows = [(float(voltage[spans[sign][0]]), float(voltage[spans[sign][1]])) for sign in signs]
+        tables = refine(windows, points)
+        if not isinstance(tables, (tuple, list)) or len(tables) != len(windows):
+            raise ValueError(f"refine must return one table for each of {len(windows)} windows")
+        for sign, window, table in zip(signs, windows, tables):
+            first, last = spans[sign]
+            dense_voltage, dense_current = _dense_table(table, window, points)
+
+            # A dense sweep of another sample or state would disagree with
+            # the coarse samples it spans, so compare them first.
+            spline = CubicSpline(dense_voltage, dense_current)
+            spanned = slice(first, last + 1)
+            scale = float(np.max(np.abs(current[spanned])))
+            error = float(np.max(np.abs(spline(voltage[spanned]) - current[spanned])))
+            if error > AGREEMENT * scale:
+                raise ValueError(f"dense sweep differs from the coarse sweep by {error:.3g} A "
+                                 f"on a peak of {scale:.3g} A")
+            peaks[sign] = _peak(spline, dense_voltage, dense_current, sign, tolerance)
+    return CriticalCurrent(high=peaks[+1.0], low=peaks[-1.0])
+
+
+def _curve(voltage, current, what):
     voltage = np.asarray(voltage, dtype=float)
     current = np.asarray(current, dtype=float)
     if voltage.ndim != 1 or voltage.shape != current.shape:
-        raise ValueError("voltage and current must be equal 1-D arrays")
+        raise ValueError(f"{what}: voltage and current must be equal 1-D arrays")
     if voltage.size < 5:
-        raise ValueError("an N-curve needs at least 5 points")
+        raise ValueError(f"{what}: at least 5 points are needed")
     if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
-        raise ValueError("N-curve holds a value that is not finite")
+        raise ValueError(f"{what} holds a value that is not finite")
 
     steps = np.diff(voltage)
     if np.all(steps < 0):
         voltage, current = voltage[::-1], current[::-1]
     elif not np.all(steps > 0):
-        raise ValueError("N-curve sweep is not monotonic")
+        raise ValueError(f"{what} sweep is not monotonic")
+    return voltage, current
 
-    spline = CubicSpline(voltage, current)
-    high = _peak(spline, voltage, current, +1.0, tolerance)
-    low = _peak(spline, voltage, current, -1.0, tolerance)
-    return CriticalCurrent(high=high, low=low)
+
+def _dense_table(table, window, points):
+    if not isinstance(table, (tuple, list)) or len(table) != 2:
+        raise ValueError("a dense sweep must be a (voltage, current) pair")
+    voltage, current = _curve(table[0], table[1], "dense sweep")
+    if voltage.size < points:
+        raise ValueError(f"dense sweep holds {voltage.size} points, asked for {points}")
+    start, stop = window
+    margin = COVERAGE * (stop - start)
+    if voltage[0] > start + margin or voltage[-1] < stop - margin:
+        raise ValueError(f"dense sweep covers {voltage[0]:.6g} to {voltage[-1]:.6g} V, "
+                         f"asked for {start:.6g} to {stop:.6g} V")
+    return voltage, current
 
 
 def _peak(spline, voltage, current, sign, tolerance):

@@ -5,11 +5,13 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 FAILURE = re.compile(
     r"(?im)^.*(error|fatal|singular matrix|timestep too small|transient op|"
-    r"no convergence|simulation\(s\) aborted|gmin stepping failed|source stepping failed).*$")
+    r"no convergence|simulation\(s\) aborted|gmin stepping failed|source stepping failed|"
+    r"non-existent node).*$")
 
 
 class SimulationError(RuntimeError):
@@ -39,9 +41,13 @@ def deck_head(settings, title):
         f"* {title}",
         f".include \"{settings['header']}\"",
         f".include \"{settings['netlist']}\"",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 klu",
         "",
     ]
+
+
+def _environment():
+    return dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"), OMP_NUM_THREADS="1")
 
 
 def run(folder, name, deck, timeout=600):
@@ -51,7 +57,7 @@ def run(folder, name, deck, timeout=600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    environment = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"), OMP_NUM_THREADS="1")
+    environment = _environment()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                               capture_output=True, text=True, timeout=timeout)
@@ -65,6 +71,101 @@ def run(folder, name, deck, timeout=600):
     if bad:
         raise SimulationError(f"{path}: {bad[0]} (see {log})")
     return text
+
+
+class Session:
+    """One ngspice process in pipe mode, fed command by command.
+
+    Every analysis of a session runs on the circuit as loaded once, so all
+    of them see the same mismatch draw. The deck's own control section runs
+    at start-up and its output is kept in `startup`.
+    """
+
+    def __init__(self, folder, name, deck, timeout=600):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.path = path
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.commands = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", path.name], cwd=self.folder, env=_environment(),
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1)
+
+        # a hung simulator is killed, which ends the session with an error
+        self.expired = False
+        self.watchdog = threading.Timer(timeout, self._expire)
+        self.watchdog.daemon = True
+        self.watchdog.start()
+        try:
+            self.startup = self.command("")
+        except BaseException:
+            self._abort()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        else:
+            self._abort()
+        return False
+
+    def command(self, text):
+        """Send control lines and return what ngspice printed for them."""
+        self.commands += 1
+        marker = f"SESSION_MARK_{self.commands}"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise SimulationError(f"{self.path}: ngspice has stopped") from error
+
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.log.flush()
+            cause = "ran past its time-out" if self.expired else f"stopped (exit {self.process.wait()})"
+            raise SimulationError(f"{self.path}: ngspice {cause}, see {self.log.name}")
+        output = "".join(lines)
+        bad = [match.group(0).strip() for match in FAILURE.finditer(output)]
+        if bad:
+            self.log.flush()
+            raise SimulationError(f"{self.path}: {bad[0]} (see {self.log.name})")
+        return output
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        code = self.process.wait()
+        self.watchdog.cancel()
+        self.log.close()
+        if code != 0:
+            raise SimulationError(f"{self.path}: ngspice exit {code} at quit, see {self.log.name}")
+
+    def _expire(self):
+        self.expired = True
+        self.process.kill()
+
+    def _abort(self):
+        self.watchdog.cancel()
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        self.log.close()
 
 
 def values(text, tag):

@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 from dsm import (OutputError, critical_current, crossing_time, fit_cubic,
                  read_columns, read_sweep, trace_separatrix)
-from dsm.spice import SimulationError, values
+from dsm.spice import Session, SimulationError, values
 
 CASES = Path(__file__).parent / "cases"
 
@@ -123,6 +123,119 @@ def test_unsorted_sweep_is_refused():
 
 
 # ----------------------------------------------------------------------------
+#  Peaks refined on dense local sweeps
+# ----------------------------------------------------------------------------
+
+def _level_one_current(voltages):
+    voltages = np.atleast_1d(np.asarray(voltages, dtype=float))
+    current = []
+    for v1 in voltages:
+        v2 = brentq(lambda v: _level_one_currents(v, v1, **LEVEL_ONE), -0.2, 1.2, xtol=1e-14)
+        current.append(-_level_one_currents(v1, v2, **LEVEL_ONE))
+    return np.array(current)
+
+
+def _sampler(curve):
+    """Dense sweeps of `curve` over each window, as a bench supplies them."""
+    calls = []
+
+    def refine(windows, points):
+        calls.append(list(windows))
+        grids = [np.linspace(start, stop, points) for start, stop in windows]
+        return [(grid, curve(grid)) for grid in grids]
+
+    refine.calls = calls
+    return refine
+
+
+def test_refined_peaks_match_a_thousand_point_sweep():
+    voltage = np.linspace(0.0, 1.0, 33)
+    current = _level_one_current(voltage)
+    fine = _level_one_current(np.linspace(0.0, 1.0, 1000))
+
+    coarse = critical_current(voltage, current)
+    assert abs(coarse.low.current / fine.min() - 1.0) > 0.01
+
+    refine = _sampler(_level_one_current)
+    result = critical_current(voltage, current, refine=refine, points=13)
+    assert result.high.current == pytest.approx(fine.max(), rel=0.01)
+    assert result.low.current == pytest.approx(fine.min(), rel=0.01)
+    assert len(refine.calls) == 1 and len(refine.calls[0]) == 2
+
+
+# A cubic N-curve with a C1 step of height STEP_HEIGHT starting just past
+# its positive peak. Left of the step the curve is the cubic, right of it
+# the cubic less the full step, so both peaks are known exactly.
+CUBIC_SCALE = 3e-6
+CUBIC_ROOT = 0.45
+STEP_GAP = 0.005
+STEP_WIDTH = 0.02
+
+
+def _cubic(v):
+    return CUBIC_SCALE * v * (v - CUBIC_ROOT) * (v - 1.0)
+
+
+def _cubic_turns():
+    return np.sort(np.roots([3.0, -2.0 * (1.0 + CUBIC_ROOT), CUBIC_ROOT]))
+
+
+def _stepped_curve(v):
+    v = np.asarray(v, dtype=float)
+    turn = _cubic_turns()[0]
+    height = 0.6 * _cubic(turn)
+    x = v - (turn + STEP_GAP)
+    ramp = lambda u: np.maximum(u, 0.0) ** 2  # noqa: E731
+    step = 2.0 * height / STEP_WIDTH ** 2 * (ramp(x) - 2.0 * ramp(x - STEP_WIDTH / 2) + ramp(x - STEP_WIDTH))
+    return _cubic(v) - step
+
+
+def test_steep_edge_beside_a_peak_gives_the_known_peaks():
+    high_turn, low_turn = _cubic_turns()
+    high = _cubic(high_turn)
+    low = _cubic(low_turn) - 0.6 * high
+    voltage = np.linspace(0.0, 1.0, 33)
+    current = _stepped_curve(voltage)
+
+    coarse = critical_current(voltage, current)
+    assert coarse.high.current > 1.03 * high
+
+    result = critical_current(voltage, current, refine=_sampler(_stepped_curve), points=13)
+    assert result.high.current == pytest.approx(high, rel=0.005)
+    assert result.high.voltage == pytest.approx(high_turn, abs=0.003)
+    assert result.low.current == pytest.approx(low, rel=1e-4)
+    assert result.low.voltage == pytest.approx(low_turn, abs=0.001)
+
+
+@pytest.mark.parametrize("fault", ["other_curve", "short", "nan", "narrow", "one_table", "unsorted"])
+def test_bad_dense_sweep_fails(fault):
+    voltage = np.linspace(0.0, 1.0, 33)
+    current = _stepped_curve(voltage)
+
+    def refine(windows, points):
+        tables = []
+        for start, stop in windows:
+            grid = np.linspace(start, stop, points)
+            values = _stepped_curve(grid)
+            if fault == "other_curve":
+                values = 1.05 * values
+            elif fault == "short":
+                grid, values = grid[:-3], values[:-3]
+            elif fault == "nan":
+                values[3] = np.nan
+            elif fault == "narrow":
+                grid = np.linspace(start, 0.5 * (start + stop), points)
+                values = _stepped_curve(grid)
+            elif fault == "unsorted":
+                grid[[2, 3]] = grid[[3, 2]]
+            tables.append((grid, values))
+        return tables[:1] if fault == "one_table" else tables
+
+    with pytest.raises(ValueError):
+        critical_current(voltage, current, refine=refine, points=13)
+
+
+# ----------------------------------------------------------------------------
 #  ngspice output
 # ----------------------------------------------------------------------------
 
@@ -157,6 +270,25 @@ def test_too_few_points_fail():
 def test_wrong_column_count_fails():
     with pytest.raises(OutputError):
         read_columns(CASES / "ncurve_cubic.txt", 4)
+
+
+def test_session_keeps_one_circuit(tmp_path):
+    deck = "* divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 1k\n.control\nop\necho OUT $&v(out)\n.endc\n.end\n"
+    with Session(tmp_path, "divider", deck) as session:
+        assert values(session.startup, "OUT") == [pytest.approx(0.5)]
+        text = session.command("alter r2 = 3k\nop\necho OUT $&v(out)")
+        assert values(text, "OUT") == [pytest.approx(0.75)]
+
+
+def test_session_fails_on_simulator_errors(tmp_path):
+    deck = "* divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 1k\n.end\n"
+    with pytest.raises(SimulationError):
+        with Session(tmp_path, "divider", deck) as session:
+            session.command("dc v9 0 1 0.1")
+    with pytest.raises(SimulationError):
+        Session(tmp_path, "missing", ".include /no/such/file.sp\n.end\n")
+    with pytest.raises(SimulationError):
+        Session(tmp_path, "renamed", deck.replace(".end", ".nodeset v(x1.q)=1\n.control\nop\n.endc\n.end"))
 
 
 def test_echoed_values_must_be_there_once():
