@@ -5,14 +5,14 @@
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
-DECKS     := benches/rw.sp benches/sleep.sp benches/wake.sp benches/power.sp
+DECKS     := $(addprefix build/benches/,rw.sp sleep.sp wake.sp power.sp)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK := ihp-sg13g2
 
 .PHONY: all cells netlists test pytest signoff clean
 
-all: cells netlists
+all: cells netlists layout
 
 # ----------------------------------------------------------------------------
 #  Leaf cells
@@ -37,8 +37,34 @@ netlists: spice/array.sp $(DECKS)
 spice/array.sp: spice/gen_array.py
 	python3 spice/gen_array.py $@
 
+# The decks name cell nodes as the array that sign-off simulates has them,
+# which is the drawn array's extraction. ARRAY=schematic types them out for
+# runs with --schematic.
+ARRAY ?= extracted
+
 $(DECKS) &: benches/gen_decks.py benches/stimulus.py
-	python3 benches/gen_decks.py
+	python3 benches/gen_decks.py build/benches $(if $(filter schematic,$(ARRAY)),--schematic-array)
+
+# ----------------------------------------------------------------------------
+#  Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_GDS := build/layout/array.gds
+
+.PHONY: layout rules
+
+layout: $(ARRAY_GDS)
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked
+$(ARRAY_GDS): layout/array.tcl layout/bitcell.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	ARRAY_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+rules: $(ARRAY_GDS)
+	python3 layout/rules.py $(ARRAY_GDS)
 
 # ----------------------------------------------------------------------------
 #  Tests and sign-off
@@ -49,14 +75,38 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# each configuration is run whole; FAIL or ERROR stops CI, OPEN lists signoff/pending
+# The configurations run side by side, each whole, and their logs are printed
+# in turn; FAIL or ERROR stops CI, OPEN lists signoff/pending.
 signoff: all
-	@status=0; \
+	@mkdir -p build
+	@status=0; runs=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/$$name.signoff.txt 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	    wait $${run%%:*} || status=1; \
+	    echo "---- signoff run signoff/$${run#*:}.toml"; cat build/$${run#*:}.signoff.txt; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+#  Crossings of the specification's ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSING_BENCHES ?= icrit column sense wake
+
+.PHONY: crossings
+
+# the figures and signoff's own table are left in build/crossings
+crossings: all
+	@mkdir -p build/crossings
+	@signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings \
+	    > build/crossings/figures.txt 2>&1; status=$$?; \
+	cat build/crossings/figures.txt; \
+	cp build/signoff/crossings/spec/table.md build/crossings/table.md || status=1; \
+	exit $$status

@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import stimulus as s  # noqa: E402
 
-HOLD = 100e-9
+HOLD = 20e-9
 LATE_WORD = 0
 
 
@@ -70,9 +70,10 @@ def wake_timeline():
     return timeline, request, reads
 
 
-def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, asleep=False):
-    text = s.deck(title, timeline, extra, save, control, stop, asleep)
-    text = text.replace(s.includes(), s.includes(os.getcwd()))
+def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, extracted,
+               asleep=False):
+    text = s.deck(title, timeline, extra, save, control, stop, asleep, root=os.getcwd(),
+                  array=not extracted)
     title_line, rest = text.split("\n", 1)
     with open(path, "w") as handle:
         handle.write(f"{title_line}\n.include {header}\n.include {netlist}\n{rest}")
@@ -86,6 +87,9 @@ def run(folder, deck):
     text = open(log).read()
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M):
         fail(f"ngspice failed on {os.path.basename(deck)}, see {log}")
+    # ngspice only warns on an .ic for a missing node, and the cell would start metastable
+    if re.search(r"non-existent node|no such (node|vector)", text, re.I):
+        fail(f"{os.path.basename(deck)} names a node that the netlist does not have, see {log}")
     return text
 
 
@@ -96,24 +100,36 @@ def figure(text, name):
     return float(match[0])
 
 
+def sequencer_start():
+    lines = []
+    for name in ("slp_a", "slp_p", "iso"):
+        lines.append(f"let {name}_start = v({name})[0]")
+        lines.append(f'echo "{name}_start_v = $&{name}_start"')
+    return lines
+
+
 def main():
     header, netlist, folder = environment()
+    extracted = s.netlist_has_extracted_array(netlist)
 
     # entry into sleep
     timeline, stop = entry_timeline()
-    saves = [s.cell_node(r, c, side) for r in range(s.WORDS) for c in range(s.BITS) for side in ("q", "qb")]
+    saves = [s.cell_node(r, c, side, extracted)
+             for r in range(s.WORDS) for c in range(s.BITS) for side in ("q", "qb")]
     control = []
     for row in range(s.WORDS):
         for column in range(s.BITS):
             name = f"c{row}_{column}"
-            control.append(f"meas tran {name}_q find {s.cell_node(row, column)} at={stop - 1e-9:.4e}")
-            control.append(f"meas tran {name}_qb find {s.cell_node(row, column, 'qb')} at={stop - 1e-9:.4e}")
+            q = s.cell_node(row, column, "q", extracted)
+            qb = s.cell_node(row, column, "qb", extracted)
+            control.append(f"meas tran {name}_q find {q} at={stop - 1e-9:.4e}")
+            control.append(f"meas tran {name}_qb find {qb} at={stop - 1e-9:.4e}")
             control.append(f"let {name} = {name}_q - {name}_qb")
             control.append(f'echo "cell {row} {column} = $&{name}"')
-    extra = "* array started at all zeros\n" + s.cell_states([[0] * s.BITS] * s.WORDS)
+    extra = "* array started at all zeros\n" + s.cell_states([[0] * s.BITS] * s.WORDS, extracted)
     entry = os.path.join(folder, "entry.sp")
     write_deck(entry, "retention entry: checkerboard written, headers turned off", timeline, extra,
-               saves, "\n".join(control), stop, header, netlist)
+               saves, "\n".join(control), stop, header, netlist, extracted)
     text = run(folder, entry)
     held = [[0] * s.BITS for _ in range(s.WORDS)]
     found = 0
@@ -126,20 +142,25 @@ def main():
 
     # sleep equilibrium, wake and read back
     timeline, request, reads = wake_timeline()
-    saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)"]
-    control = [s.strobe_checks(reads)]
+    saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "v(slp_a)", "v(slp_p)", "v(iso)"]
+    control = sequencer_start() + [s.strobe_checks(reads)]
     control.append(f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}")
+    control.append("let drop = vsupply - vdda_request")
     control.append('echo "errors = $&errors"')
     control.append('echo "vdda_request_v = $&vdda_request"')
-    extra = "* sleep equilibrium from the entry run's final cell states\n" + s.cell_states(held)
+    control.append('echo "drop_v = $&drop"')
+    extra = "* sleep equilibrium from the entry run's final cell states\n" + s.cell_states(held, extracted)
     wake = os.path.join(folder, "wake.sp")
     write_deck(wake, "retention wake: held data woken and read back", timeline, extra,
-               saves, "\n".join(control), timeline.end(), header, netlist, asleep=True)
+               saves, "\n".join(control), timeline.end(), header, netlist, extracted, asleep=True)
     text = run(folder, wake)
 
     print(f"errors = {figure(text, 'errors'):g}")
     print(f"entry_errors = {entry_errors}")
+    for name in ("slp_a_start_v", "slp_p_start_v", "iso_start_v"):
+        print(f"{name} = {figure(text, name):.4f}")
     print(f"vdda_request_v = {figure(text, 'vdda_request_v'):.4f}")
+    print(f"drop_v = {figure(text, 'drop_v'):.4f}")
 
 
 if __name__ == "__main__":

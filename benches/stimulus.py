@@ -3,11 +3,14 @@
 # ============================================================================
 """Builds PWL sources, the macro instance and its loads for the macro decks."""
 
+import re
+
 PERIOD = 20e-9
 EDGE = 100e-12
 SETTLE = 0.3e-9
 STROBE = 1.0e-9
 MAX_STEP = "100p"
+HELD_STEP = "10n"
 
 # The sleep operating point at -40 C balances picoampere leakage and does not
 # converge at the looser tolerance.
@@ -148,16 +151,30 @@ def fixture():
     return "\n".join(lines)
 
 
-def includes(root="$ROOT"):
-    files = ["array", "column", "decoder", "control", "sram_core", "tyrsleepram"]
+def includes(root="$ROOT", array=True):
+    files = ["array"] if array else []
+    files += ["column", "decoder", "control", "sram_core", "tyrsleepram"]
     return "\n".join(f".include {root}/spice/{name}.sp" for name in files)
 
 
-def cell_node(row, column, side="q"):
-    return f"v({MACRO_PROBE}.xarray.xr{row}c{column}.{side})"
+def cell_node(row, column, side="q", extracted=False):
+    """Voltage of one cell node, in the schematic array or the flat extracted one.
+
+    The extracted array is one flat subcircuit, so the cell's own level joins
+    its node name with an underscore (xr0c0.q becomes xr0c0_q).
+    """
+    separator = "_" if extracted else "."
+    return f"v({MACRO_PROBE}.xarray.xr{row}c{column}{separator}{side})"
 
 
-def cell_states(words):
+def netlist_has_extracted_array(path):
+    """True where the sign-off netlist carries the drawn array's extraction."""
+    with open(path) as handle:
+        text = handle.read().lower()
+    return re.search(r"^\.subckt\s+array\s", text, re.M) is not None
+
+
+def cell_states(words, extracted=False):
     """Each cell's low node held at 0 V through the operating point, one word per row.
 
     A nodeset alone let the operating point settle every cell at its metastable
@@ -167,7 +184,7 @@ def cell_states(words):
     for row, data in enumerate(words):
         for column, bit in enumerate(data):
             low = "qb" if bit else "q"
-            lines.append(f".ic {cell_node(row, column, low)}=0")
+            lines.append(f".ic {cell_node(row, column, low, extracted)}=0")
     return "\n".join(lines)
 
 
@@ -209,12 +226,13 @@ def quiet(control):
                      for line in control.split("\n"))
 
 
-def deck(title, timeline, extra, save, control, stop, asleep=False):
+def deck(title, timeline, extra, save, control, stop, asleep=False, max_step=MAX_STEP, root="$ROOT",
+         array=True):
     """A whole deck: fixture, sources, initial hints and the control block."""
     lines = [
         f"* {title}",
         "",
-        includes(),
+        includes(root, array),
         "",
         fixture(),
         "",
@@ -229,7 +247,7 @@ def deck(title, timeline, extra, save, control, stop, asleep=False):
         ".control",
         "set num_threads=1",
         "save " + " ".join(save),
-        f"tran 1n {stop:.4e} 0 {MAX_STEP}",
+        f"tran 1n {stop:.4e} 0 {max_step}",
         "let vsupply = @vvdd[dc]",
         "let vhalf = vsupply / 2",
         quiet(control),

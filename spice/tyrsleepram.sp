@@ -1,5 +1,5 @@
 * ============================================================================
-*  tyrsleepram.sp    macro with output isolation on VDDC
+*  tyrsleepram.sp    macro with its output isolation
 * ============================================================================
 
 * SLP_A, SLP_P, ISO and READY are pins until the sequencer netlist is added.
@@ -18,41 +18,43 @@ Xcore VDD VSS CLK CS READY WE A0 A1 A2 A3
 *  Output isolation, Q = Q_CORE & !ISO
 * ----------------------------------------------------------------------------
 
-* NAND2 then inverter, so a floating Q_CORE meets an off NMOS in series
-Xiso_inv ISO_N ISO VDDC VSS sg13g2_inv_1
+* NAND2 then inverter, so a floating Q_CORE meets an off NMOS in series.
+* The gates sit on VDD, so their leakage counts in the sleep current; VDDC
+* is kept for the sequencer and its clock buffer.
+Xiso_inv ISO_N ISO VDD VSS sg13g2_inv_1
 
-Xiso_nand0  QN0  Q_CORE0  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand1  QN1  Q_CORE1  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand2  QN2  Q_CORE2  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand3  QN3  Q_CORE3  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand4  QN4  Q_CORE4  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand5  QN5  Q_CORE5  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand6  QN6  Q_CORE6  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand7  QN7  Q_CORE7  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand8  QN8  Q_CORE8  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand9  QN9  Q_CORE9  ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand10 QN10 Q_CORE10 ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand11 QN11 Q_CORE11 ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand12 QN12 Q_CORE12 ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand13 QN13 Q_CORE13 ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand14 QN14 Q_CORE14 ISO_N VDDC VSS sg13g2_nand2_1
-Xiso_nand15 QN15 Q_CORE15 ISO_N VDDC VSS sg13g2_nand2_1
+Xiso_nand0  QN0  Q_CORE0  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand1  QN1  Q_CORE1  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand2  QN2  Q_CORE2  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand3  QN3  Q_CORE3  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand4  QN4  Q_CORE4  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand5  QN5  Q_CORE5  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand6  QN6  Q_CORE6  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand7  QN7  Q_CORE7  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand8  QN8  Q_CORE8  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand9  QN9  Q_CORE9  ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand10 QN10 Q_CORE10 ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand11 QN11 Q_CORE11 ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand12 QN12 Q_CORE12 ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand13 QN13 Q_CORE13 ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand14 QN14 Q_CORE14 ISO_N VDD VSS sg13g2_nand2_1
+Xiso_nand15 QN15 Q_CORE15 ISO_N VDD VSS sg13g2_nand2_1
 
-Xiso_out0  Q0  QN0  VDDC VSS sg13g2_inv_1
-Xiso_out1  Q1  QN1  VDDC VSS sg13g2_inv_1
-Xiso_out2  Q2  QN2  VDDC VSS sg13g2_inv_1
-Xiso_out3  Q3  QN3  VDDC VSS sg13g2_inv_1
-Xiso_out4  Q4  QN4  VDDC VSS sg13g2_inv_1
-Xiso_out5  Q5  QN5  VDDC VSS sg13g2_inv_1
-Xiso_out6  Q6  QN6  VDDC VSS sg13g2_inv_1
-Xiso_out7  Q7  QN7  VDDC VSS sg13g2_inv_1
-Xiso_out8  Q8  QN8  VDDC VSS sg13g2_inv_1
-Xiso_out9  Q9  QN9  VDDC VSS sg13g2_inv_1
-Xiso_out10 Q10 QN10 VDDC VSS sg13g2_inv_1
-Xiso_out11 Q11 QN11 VDDC VSS sg13g2_inv_1
-Xiso_out12 Q12 QN12 VDDC VSS sg13g2_inv_1
-Xiso_out13 Q13 QN13 VDDC VSS sg13g2_inv_1
-Xiso_out14 Q14 QN14 VDDC VSS sg13g2_inv_1
-Xiso_out15 Q15 QN15 VDDC VSS sg13g2_inv_1
+Xiso_out0  Q0  QN0  VDD VSS sg13g2_inv_1
+Xiso_out1  Q1  QN1  VDD VSS sg13g2_inv_1
+Xiso_out2  Q2  QN2  VDD VSS sg13g2_inv_1
+Xiso_out3  Q3  QN3  VDD VSS sg13g2_inv_1
+Xiso_out4  Q4  QN4  VDD VSS sg13g2_inv_1
+Xiso_out5  Q5  QN5  VDD VSS sg13g2_inv_1
+Xiso_out6  Q6  QN6  VDD VSS sg13g2_inv_1
+Xiso_out7  Q7  QN7  VDD VSS sg13g2_inv_1
+Xiso_out8  Q8  QN8  VDD VSS sg13g2_inv_1
+Xiso_out9  Q9  QN9  VDD VSS sg13g2_inv_1
+Xiso_out10 Q10 QN10 VDD VSS sg13g2_inv_1
+Xiso_out11 Q11 QN11 VDD VSS sg13g2_inv_1
+Xiso_out12 Q12 QN12 VDD VSS sg13g2_inv_1
+Xiso_out13 Q13 QN13 VDD VSS sg13g2_inv_1
+Xiso_out14 Q14 QN14 VDD VSS sg13g2_inv_1
+Xiso_out15 Q15 QN15 VDD VSS sg13g2_inv_1
 
 .ends tyrsleepram
