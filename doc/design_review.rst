@@ -45,7 +45,8 @@ fix and the bench or run that covers each. No limit was eased for any of them.
    * - 4
      - The clocked sequencer shares VDD and draws about 3 uA in sleep.
      - medium
-     - Sequencer, its clock buffer and the isolation gates sit on VDDC.
+     - Sequencer and its clock buffer sit on VDDC. The isolation gates first
+       sat there too and moved to VDD after finding 10.
      - ``sleep`` prints ``current_ua`` (VDD) and ``vddc_current_ua``
        apart. The run with CLK running at ff waits for the sequencer.
    * - 5
@@ -77,11 +78,13 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - A counted wake cannot catch a narrow header, so a planted header fault
        moves no row.
      - medium
-     - The model-moving fault is a clamp with one diode shorted, caught by
-       ``sleep_current``.
-     - Not built yet: the planted faults and the model are listed in
-       ``signoff/pending``. ``wake`` prints ``vdda_ready_v`` and
-       ``vddp_ready_v`` at the edge where READY rises.
+     - The model-moving fault is a clamp with one diode shorted. It could
+       not fail ``sleep_current`` (finding 12) and is aimed at
+       ``retention_drop``.
+     - The planted faults are in ``signoff/tyrsleepram.toml`` (finding 22).
+       ``wake`` prints ``vdda_ready_v`` and ``vddp_ready_v`` at the edge
+       where READY rises, and the share of VDD that VDDA reaches 20 ns
+       after HDRA turns on (``recovery_pct``).
    * - 9
      - CI time under-budgeted for about 2,900 devices.
      - medium
@@ -146,3 +149,133 @@ outcome.
        WAKE, when SLEEP is sampled 0.
      - The one-cycle SLEEP pulse in the sequencer bench, listed with the
        sequencer in ``signoff/pending``.
+
+3 Review of the built macro and of the plan for the drawn array
+===============================================================
+
+The built macro was read at its first review, netlists and waveforms
+included, and the plan for the drawn array, sequencer and model was reviewed
+once more from the specification, the plan and the built macro. The findings
+are numbered on from the plan review and listed below with the run that covers
+each. Findings 18 and 22 are finished with the sequencer and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The output isolation gates sat on VDDC, so about 0.17 uA of their
+       leakage at ff was left out of the sleep current.
+     - high
+     - The isolation gates moved to VDD. VDDC feeds the sequencer and its
+       clock buffer alone, and nothing until the sequencer is added.
+     - ``sleep`` at ff prints ``current_ua`` (VDD) and
+       ``vddc_current_ua`` apart. ROW10
+   * - 11
+     - Rows with differing ``at`` tables ran the same conditions twice,
+       about 27 CPU-minutes of CI.
+     - medium
+     - The locked rows name conditions only where they differ from the
+       corner, and read access at 105 C is its own row ``read_access_hot``.
+     - ROW11
+   * - 12
+     - With one clamp diode shorted no row failed, since even with VDDA at
+       VDD the sleep current stays under 1.5 uA.
+     - high
+     - Project row ``retention_drop``: VDD less the rail of the icrit
+       bench's nominal cell, clamp and array load, at least 0.3 V at every
+       corner.
+     - ROW12
+   * - 13
+     - On 33 points the spline overshoots a steep N-curve peak by 1 to 6%.
+     - medium
+     - Each peak found on the coarse sweep is measured again on a dense
+       local sweep of the same sample (13 points over the two coarse steps
+       beside it) before Newton iteration.
+     - Tests in ``tests/test_dsm.py``: both peaks of a synthetic cell within
+       1% of a 1,000-point sweep, and a known-answer curve with a steep step
+       5 mV past a peak. On the nominal cell at ss and 1.08 V the coarse
+       spline read the high peak 5.71% over a 1,000-point ngspice sweep and
+       the refined figure 0.002% under it (``python3 benches/icrit.py
+       --reference 1000`` under the sign-off environment of that corner).
+   * - 14
+     - The recorded failure of the first read after wake was inferred from
+       waveforms and not shown by a run.
+     - medium
+     - The old control block is a deliberate test patch,
+       ``tests/cases/first_control_block.patch``, run once on a copy.
+     - Design failure 3 names the runs: with the patch none of eight reads
+       is correct (249 ns printed), and the cause is the request register
+       without the AND with READY.
+   * - 15
+     - CI took 40 to 47 minutes, and one generated deck was three quarters
+       of the project's lines.
+     - medium
+     - The macro decks are typed out by ``benches/gen_decks.py`` into
+       ``build/benches`` and not committed, the sleep run limits its step to
+       10 ns, and the array is simulated from its extraction.
+     - ROW15
+   * - 16
+     - The critical-current bench left its bitlines floating, so its rail
+       differed from the macro's by about 4 mV at fs.
+     - low
+     - The bench loads every column with the macro's precharge, write driver
+       and sense amplifier on a VDDP held at VSS, and includes the array
+       netlist itself (design failure 9).
+     - ROW16
+   * - 17
+     - The power bench read nothing back, so a broken read path could pass
+       with a low current.
+     - low
+     - ``power`` strobes every read and prints ``read_errors``.
+     - Project row ``active_reads``, zero wrong bits at tt. ROW17
+   * - 18
+     - With CLK held from the operating point the kit's reset flops settle
+       in WAKE, so a sleeping bench with the sequencer's gates would keep
+       both headers on.
+     - high
+     - Every sleeping bench prints SLP_A, SLP_P and ISO at its start and
+       VDD less VDDA at the wake request. The sequencer's state is carried
+       into each sleep run once the sequencer exists.
+     - Project rows ``rail_drop_retention`` and ``rail_drop_wake``, at
+       least 0.3 V at every corner. ROW18 The run without the flops' .ic
+       lines waits for the sequencer.
+   * - 19
+     - The extracted array is flat, so .ic lines that name cell nodes three
+       levels down named missing nodes.
+     - high
+     - One function, ``cell_node`` in ``benches/stimulus.py``, names the cell
+       nodes of the schematic and of the extracted array, and every deck
+       and ``benches/retention.py`` use it. The decks read one cell node
+       back, which stops a run with an error where the node is missing, and
+       ``retention.py`` also fails on "non-existent node" in its logs. The
+       sleep bench probes only the clamp and HDRA, which stay schematic.
+     - ROW19
+   * - 20
+     - The plan's CPU budget did not fit 45 minutes, and the sleep deck
+       forced 10,000 steps of 100 ps over a microsecond in which nothing
+       switches.
+     - high
+     - The sleep run with CLK held limits its step to 10 ns, holds before a
+       wake last 20 ns, and the configurations run side by side.
+     - ROW20
+   * - 21
+     - The wake bench read once, at a fixed edge, so it could not print a
+       failing wake time.
+     - medium
+     - ``wake`` reads on every edge after READY, reports the first correct
+       read, and prints the end of the run less the request when none of
+       eight is correct.
+     - ROW21
+   * - 22
+     - Two planted faults had no short row that caught them.
+     - medium
+     - The clamp-diode fault is aimed at ``retention_drop``, the narrow
+       HDRA at the wake bench and the layout slip at the array's LVS. The
+       clamp fault's second entry, on the model bench, waits for the model.
+     - ROW22

@@ -31,9 +31,20 @@ together feed 57.9 nA against the array's 57.9 nA.
 With the first cut of the control block, the wake bench at tt and -40 C read
 the stored word with all eight one-bits at 0, so no wake time was reported.
 The control block was then changed to take CS & READY and to hold WLEN until
-the delayed clock. After these changes the same read is correct at ss and
--40 C, with a wake time of 72.7 ns. The failure was not reproduced with the
-old block, so which of the two changes cured it is not known.
+the delayed clock, and the same read became correct.
+
+The failure was reproduced later on a copy of the project, with the
+deliberate test patch ``tests/cases/first_control_block.patch`` (the control
+block as that record describes it) and the wake bench that reads on every
+edge, by ``signoff sim signoff/tyrsleepram.toml wake --corner tt --at
+temp=-40``. None of the eight reads after READY was correct, and the bench
+printed 249 ns, the end of the run less the request. With the request
+register alone taken back to CS the result was the same, and with the
+wordline enable alone taken back the first read was correct at 71.3 ns. The
+cause is the request register. The edge on which READY rises still samples
+CS = WE = 1 from the held disturbing inputs, and without the AND with READY
+the write of the inverse word goes ahead once ISO falls, so every later read
+returns the inverse.
 
 4 Time step collapsed when the sense amplifiers fired
 =====================================================
@@ -91,3 +102,35 @@ The smallest split was started at 1 V, and the bitlines at SAE are split by
 about 1 V at most corners, so rw printed exactly 1000 mV where every split
 was larger. The start value is now 10 V, and rw prints the real smallest
 split (981 to 1022 mV).
+
+
+9 Critical-current bench rail off by up to 5 mV
+===============================================
+
+The icrit bench left its bitlines floating, and they settled at about 32 mV
+at tt. In the sleeping macro the precharge, write driver and sense amplifier
+on the collapsed VDDP hold them at about 12 mV. The floating bitlines drew
+less leakage through the access devices of the cells that hold a one, so the
+bench's rail sat 5.4 mV above the sleep bench's. Tying the bitlines to VSS
+overshot by 4.4 mV the other way. The bench now loads each column with the
+macro's own precharge, write driver and sense amplifier, on a VDDP held at
+VSS with their controls low. Its bitlines then sit at 11.80 mV against
+11.83 mV in the macro, and its rail lies within 0.15 mV of the sleep bench's
+at all five corners.
+
+10 Dummy rows started at their metastable point
+===============================================
+
+The drawn array has a ring of dummy cells. The dummy rows share the n-well of
+the edge rows, so they sit on VDDA, and they were first drawn with BL, BLB and
+WL at VSS. Such a cell is bistable, and the operating point of every sleeping
+deck left the 32 dummy-row cells at their metastable point, as in the first
+failure. At ff the clamp then fed 4.13 uA, VDDA sat at 0.49 V and the sleep
+current read 4.48 uA. The extraction gives the dummy nodes no readable names,
+so no deck could set their state by .ic. The dummy rows are now wired to one
+state: WL and BLB on VDDA and BL on VSS, so the access devices hold Q at VSS
+and QB at VDDA, which is the state their latch keeps. An operating point of
+the extracted array on a held 0.7 V rail, with no hint on the dummies, then
+draws 494 nA at ff (21.4 uA before), and the sleep bench at ff settles at
+0.785 V with 0.776 uA
+(``signoff sim signoff/tyrsleepram.toml sleep --corner ff``, extracted array).
