@@ -179,7 +179,7 @@ def sleep_deck(extracted):
     extra += s.cell_states(stored_pattern(), extracted)
     # Nothing switches while CLK is held, so the step follows the rail drift.
     return s.deck("sleep: supply current and array rail in sleep equilibrium", timeline, extra,
-                  saves, "\n".join(control), stop, asleep=True, max_step=s.HELD_STEP,
+                  saves, "\n".join(control), stop, reltol=s.SLEEP_RELTOL, max_step=s.HELD_STEP,
                   array=not extracted)
 
 
@@ -281,7 +281,7 @@ def wake_deck(extracted, wake_edges=WAKE_EDGES):
     extra = "* sleep equilibrium: both headers off, cells on their stored data\n"
     extra += s.cell_states(stored, extracted)
     return s.deck("wake: wake request to the first correct read", timeline, extra,
-                  saves, "\n".join(control), stop, asleep=True, array=not extracted)
+                  saves, "\n".join(control), stop, array=not extracted)
 
 
 # ----------------------------------------------------------------------------

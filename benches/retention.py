@@ -70,9 +70,8 @@ def wake_timeline():
     return timeline, request, reads
 
 
-def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, extracted,
-               asleep=False):
-    text = s.deck(title, timeline, extra, save, control, stop, asleep, root=os.getcwd(),
+def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, extracted):
+    text = s.deck(title, timeline, extra, save, control, stop, root=os.getcwd(),
                   array=not extracted)
     title_line, rest = text.split("\n", 1)
     with open(path, "w") as handle:
@@ -152,7 +151,7 @@ def main():
     extra = "* sleep equilibrium from the entry run's final cell states\n" + s.cell_states(held, extracted)
     wake = os.path.join(folder, "wake.sp")
     write_deck(wake, "retention wake: held data woken and read back", timeline, extra,
-               saves, "\n".join(control), timeline.end(), header, netlist, extracted, asleep=True)
+               saves, "\n".join(control), timeline.end(), header, netlist, extracted)
     text = run(folder, wake)
 
     print(f"errors = {figure(text, 'errors'):g}")

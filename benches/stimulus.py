@@ -9,11 +9,12 @@ PERIOD = 20e-9
 EDGE = 100e-12
 SETTLE = 0.3e-9
 STROBE = 1.0e-9
+# Without the 100 ps limit the time step collapsed at tt and -40 C even on
+# the extracted array. A run with CLK held switches nothing.
 MAX_STEP = "100p"
 HELD_STEP = "10n"
 
-# The sleep operating point at -40 C balances picoampere leakage and does not
-# converge at the looser tolerance.
+# The sleep deck reads picoampere rail currents, so it keeps the tighter tolerance.
 ACTIVE_RELTOL = "1e-3"
 SLEEP_RELTOL = "1e-4"
 WORDS = 16
@@ -226,8 +227,8 @@ def quiet(control):
                      for line in control.split("\n"))
 
 
-def deck(title, timeline, extra, save, control, stop, asleep=False, max_step=MAX_STEP, root="$ROOT",
-         array=True):
+def deck(title, timeline, extra, save, control, stop, reltol=ACTIVE_RELTOL, max_step=MAX_STEP,
+         root="$ROOT", array=True):
     """A whole deck: fixture, sources, initial hints and the control block."""
     lines = [
         f"* {title}",
@@ -242,7 +243,7 @@ def deck(title, timeline, extra, save, control, stop, asleep=False, max_step=MAX
         "",
         "* Looser tolerances keep a macro run to minutes. With the default vntol and a",
         "* 500 ps step limit the time step collapsed when all sense amplifiers fired.",
-        f".option reltol={SLEEP_RELTOL if asleep else ACTIVE_RELTOL} vntol=1e-5 klu",
+        f".option reltol={reltol} vntol=1e-5 klu",
         "",
         ".control",
         "set num_threads=1",

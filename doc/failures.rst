@@ -134,3 +134,18 @@ the extracted array on a held 0.7 V rail, with no hint on the dummies, then
 draws 494 nA at ff (21.4 uA before), and the sleep bench at ff settles at
 0.785 V with 0.776 uA
 (``signoff sim signoff/tyrsleepram.toml sleep --corner ff``, extracted array).
+
+11 Time step collapsed again without the step limit
+===================================================
+
+To cut the CPU time of the macro benches on the extracted array, the 100 ps
+step limit of the active decks was taken out on a copy. The power bench at tt
+then took 1737 time points against 3729 and 2.7 minutes against 4.2, with the
+same read-back and an average current 1.2% lower. The rw bench at tt, -40 C
+and 1.08 V stopped with "timestep too small" at 1.13 us, again on the bench
+clock buffer's node that ngspice names in every such failure
+(``signoff sim signoff/tyrsleepram.toml rw --corner tt --at temp=-40 --at
+vdd=1.08`` on that copy). The limit stays on every deck that clocks the
+macro. The decks that start asleep now run at reltol 1e-3 like the others,
+since the fix of failure 5 lets their operating point converge at ss and
+-40 C at that tolerance, and only the sleep deck keeps 1e-4.

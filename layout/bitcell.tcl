@@ -42,8 +42,8 @@ proc tag {text layer x y} {
 # ----------------------------------------------------------------------------
 #  Bitcell
 # ----------------------------------------------------------------------------
-#  dummy_row    no via to the bitlines, BLB pad and wordline tied to VDDA
-#               (the array straps the BL pad to VSS)
+#  dummy_row    no via to the bitlines, Q, wordline and both bitline pads
+#               tied to VSS
 #  dummy_column own n-well tied to the bitline pads, no via to the VDDA rail
 #  both         corner with its bitline vias kept and no wordline ties
 
@@ -148,15 +148,15 @@ proc draw_bitcell {name {dummy_row 0} {dummy_column 0}} {
     rect metal3 0 1180 $w 1380
 
     # dummy ties
-    # The access devices of a dummy row cell hold Q at VSS and QB at VDDA,
-    # the state its latch keeps, which leaves the cell one operating point.
-    # The wordline is tied on the BLB edge only. A corner takes it from there
-    # through the shared access gate, and its supply reaches VSS through the
-    # dummy column bitlines.
+    # A dummy row cell shares the edge row's n-well, so it sits on VDDA. Q is
+    # strapped to the VSS rail, which leaves the cell one state at any rail.
+    # The wordline pads are strapped to the rail and carry the bitline pads.
+    # Only the rail is drawn on the VSS edge, so the edge row keeps the
+    # neighbours of an inner row.
     if {$dummy_row && !$dummy_column} {
-        rect metal1 [expr {$w - 145}] 840 [expr {$w + 145}] 1385
-        rect metal1 [expr {$w - 505}] 1175 [expr {$w - 145}] 1385
-        rect metal1 [expr {$w - 1560}] 1200 [expr {$w - 795}] 1360
+        rect metal1  550    0  750  430
+        pair metal1 -145    0  145 1385
+        pair metal1  145 1175  505 1385
     }
     if {$dummy_column} {
         pair metal1 795 1200 1560 1360

@@ -5,13 +5,12 @@
 """Writes spice/array.sp: 16 rows of 16 bitcells inside a ring of dummy cells.
 
 The ring follows the drawn array (layout/array.tcl). Dummy rows share the
-array n-well, so they sit on VDDA. Their wordline and BLB are tied to VDDA and
-their BL to VSS, so the access devices hold Q low and QB high, the state the
-latch keeps, and the cell has one operating point. Dummy columns have their
-own n-well, tied to VSS with their bitlines, and take the row's wordline
-through the access gate they share with the first and last column. The
-corners are tied like the dummy columns and take the dummy row's wordline
-through the access gate they share with it.
+array n-well, so they sit on VDDA. They are tied-off cells with Q strapped to
+VSS, which leaves one operating point at any rail, and their wordline and
+bitlines on VSS. Dummy columns have their own n-well, tied to VSS with their
+bitlines, and take the row's wordline through the access gate they share with
+the first and last column. The corners are plain cells with every port on
+VSS.
 """
 
 import sys
@@ -20,8 +19,8 @@ ROWS = 16
 COLUMNS = 16
 
 
-def cell(name, bitline, complement, wordline, supply):
-    return f"{name} {bitline} {complement} {wordline} {supply} VSS bitcell"
+def cell(name, bitline, complement, wordline, supply, kind="bitcell"):
+    return f"{name} {bitline} {complement} {wordline} {supply} VSS {kind}"
 
 
 def netlist():
@@ -47,7 +46,7 @@ def netlist():
     lines.append("* dummy rows, bottom and top")
     for side in "bt":
         for column in range(COLUMNS):
-            lines.append(cell(f"Xd{side}{column}", "VSS", "VDDA", "VDDA", "VDDA"))
+            lines.append(cell(f"Xd{side}{column}", "VSS", "VSS", "VSS", "VDDA", "bitcell_dummy"))
 
     lines.append("")
     lines.append("* dummy columns, left and right")
@@ -58,7 +57,7 @@ def netlist():
     lines.append("")
     lines.append("* dummy corners")
     for corner in ("bl", "br", "tl", "tr"):
-        lines.append(cell(f"Xd{corner}", "VSS", "VSS", "VDDA", "VSS"))
+        lines.append(cell(f"Xd{corner}", "VSS", "VSS", "VSS", "VSS"))
 
     lines.append("")
     lines.append(".ends array")
