@@ -37,15 +37,6 @@ def power_up(timeline):
     timeline.edge(s.IDLE, state="ACTIVE")
 
 
-def sequencer_start():
-    """Control lines that print the sequencer levels the run starts from."""
-    lines = []
-    for name in ("slp_a", "slp_p", "iso"):
-        lines.append(f"let {name}_start = v({name})[0]")
-        lines.append(f'echo "{name}_start_v = $&{name}_start"')
-    return lines
-
-
 def cell_probe(extracted):
     """One cell node read back, so a run whose .ic lines name missing nodes stops with an error."""
     row, column = PROBE_CELL
@@ -143,7 +134,7 @@ def sleep_deck(extracted):
     probe, probe_lines = cell_probe(extracted)
     saves = ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "i(vvdd)", "i(vvddc)",
              "v(slp_a)", "v(slp_p)", "v(iso)", probe]
-    control = sequencer_start() + probe_lines + [
+    control = s.sequencer_start() + probe_lines + [
         f"meas tran vdda_mid find v(xmacro.xcore.vdda) at={middle:.4e}",
         f"meas tran vdda_end find v(xmacro.xcore.vdda) at={stop:.4e}",
         f"meas tran vddp_mid find v(xmacro.xcore.vddp) at={middle:.4e}",
@@ -242,7 +233,7 @@ def wake_deck(extracted, wake_edges=WAKE_EDGES):
     probe, probe_lines = cell_probe(extracted)
     saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)",
                                 "v(slp_a)", "v(slp_p)", "v(iso)", probe]
-    control = sequencer_start() + probe_lines
+    control = s.sequencer_start() + probe_lines
     control += [
         f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}",
         "let vdda_start = v(xmacro.xcore.vdda)[0]",

@@ -99,14 +99,6 @@ def figure(text, name):
     return float(match[0])
 
 
-def sequencer_start():
-    lines = []
-    for name in ("slp_a", "slp_p", "iso"):
-        lines.append(f"let {name}_start = v({name})[0]")
-        lines.append(f'echo "{name}_start_v = $&{name}_start"')
-    return lines
-
-
 def main():
     header, netlist, folder = environment()
     extracted = s.netlist_has_extracted_array(netlist)
@@ -142,7 +134,7 @@ def main():
     # sleep equilibrium, wake and read back
     timeline, request, reads = wake_timeline()
     saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "v(slp_a)", "v(slp_p)", "v(iso)"]
-    control = sequencer_start() + [s.strobe_checks(reads)]
+    control = s.sequencer_start() + [s.strobe_checks(reads)]
     control.append(f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}")
     control.append("let drop = vsupply - vdda_request")
     control.append('echo "errors = $&errors"')

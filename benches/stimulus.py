@@ -189,6 +189,15 @@ def cell_states(words, extracted=False):
     return "\n".join(lines)
 
 
+def sequencer_start():
+    """Control lines that print the sequencer levels a run starts from."""
+    lines = []
+    for name in ("slp_a", "slp_p", "iso"):
+        lines.append(f"let {name}_start = v({name})[0]")
+        lines.append(f'echo "{name}_start_v = $&{name}_start"')
+    return lines
+
+
 def strobe_checks(reads, counter="errors"):
     """Control lines that sample every Q bit just before the next edge and count wrong bits."""
     lines = [f"let {counter} = 0"]
