@@ -8,8 +8,10 @@ import subprocess
 import threading
 from pathlib import Path
 
+# ngspice warns of a singular matrix inside a Newton step and recovers by gmin
+# stepping, so only a failed recovery or analysis counts.
 FAILURE = re.compile(
-    r"(?im)^.*(error|fatal|singular matrix|timestep too small|transient op|"
+    r"(?im)^.*(error|fatal|timestep too small|transient op|"
     r"no convergence|simulation\(s\) aborted|gmin stepping failed|source stepping failed|"
     r"non-existent node).*$")
 
