@@ -175,14 +175,19 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - The isolation gates moved to VDD. VDDC feeds the sequencer and its
        clock buffer alone, and nothing until the sequencer is added.
      - ``sleep`` at ff prints ``current_ua`` (VDD) and
-       ``vddc_current_ua`` apart. ROW10
+       ``vddc_current_ua`` apart. In the CI run ``sleep_current`` reads
+       0.802 uA at ff with the isolation counted (0.576 uA before the move,
+       on the array without dummies), and the VDDC current is 0. The VDDC
+       figure against a run of the sequencer alone waits for the sequencer.
    * - 11
      - Rows with differing ``at`` tables ran the same conditions twice,
        about 27 CPU-minutes of CI.
      - medium
      - The locked rows name conditions only where they differ from the
        corner, and read access at 105 C is its own row ``read_access_hot``.
-     - ROW11
+     - In the CI run ``rw`` ran six times (five corners at 1.08 V and ss at
+       105 C), ``sleep``, ``wake`` and ``retention`` five times each and
+       ``power`` once, with no condition run twice.
    * - 12
      - With one clamp diode shorted no row failed, since even with VDDA at
        VDD the sleep current stays under 1.5 uA.
@@ -190,7 +195,10 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - Project row ``retention_drop``: VDD less the rail of the icrit
        bench's nominal cell, clamp and array load, at least 0.3 V at every
        corner.
-     - ROW12
+     - ``icrit`` prints ``drop_v``. In the CI run the row reads 0.396 to
+       0.541 V over the corners, and with the planted shorted diode
+       (``tests/faults/clamp_diode_shorted.patch``) 0.215 V at tt, under
+       0.3 V at all five corners, in 17 s.
    * - 13
      - On 33 points the spline overshoots a steep N-curve peak by 1 to 6%.
      - medium
@@ -219,7 +227,10 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - The macro decks are typed out by ``benches/gen_decks.py`` into
        ``build/benches`` and not committed, the sleep run limits its step to
        10 ns, and the array is simulated from its extraction.
-     - ROW15
+     - The CI run took 46 minutes 26 seconds, over the 45-minute aim
+       (datasheet Section 7). The extracted array made the macro runs longer, and the
+       step limit could not be dropped (design failure 11). Listed in
+       ``signoff/pending``.
    * - 16
      - The critical-current bench left its bitlines floating, so its rail
        differed from the macro's by about 4 mV at fs.
@@ -227,13 +238,16 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - The bench loads every column with the macro's precharge, write driver
        and sense amplifier on a VDDP held at VSS, and includes the array
        netlist itself (design failure 9).
-     - ROW16
+     - With both on the schematic array, the bench's nominal rail lies within
+       0.16 mV of the sleep bench's at every corner (datasheet Section 3.3).
+       The extracted array's rail is 4.0 mV and 5.6 mV higher at ss and sf
+       at -40 C.
    * - 17
      - The power bench read nothing back, so a broken read path could pass
        with a low current.
      - low
      - ``power`` strobes every read and prints ``read_errors``.
-     - Project row ``active_reads``, zero wrong bits at tt. ROW17
+     - Project row ``active_reads``, zero wrong bits at tt in the CI run.
    * - 18
      - With CLK held from the operating point the kit's reset flops settle
        in WAKE, so a sleeping bench with the sequencer's gates would keep
@@ -243,8 +257,8 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
        VDD less VDDA at the wake request. The sequencer's state is carried
        into each sleep run once the sequencer exists.
      - Project rows ``rail_drop_retention`` and ``rail_drop_wake``, at
-       least 0.3 V at every corner. ROW18 The run without the flops' .ic
-       lines waits for the sequencer.
+       least 0.3 V at every corner: 0.395 V at least in the CI run. The run
+       without the flops' .ic lines waits for the sequencer.
    * - 19
      - The extracted array is flat, so .ic lines that name cell nodes three
        levels down named missing nodes.
@@ -255,7 +269,11 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
        back, which stops a run with an error where the node is missing, and
        ``retention.py`` also fails on "non-existent node" in its logs. The
        sleep bench probes only the clamp and HDRA, which stay schematic.
-     - ROW19
+     - Every macro bench of the CI run simulates the extracted array with no
+       warning of a missing node, and ``rw`` at tt and ``sleep`` at ff
+       were also run alone with the layout key set. The dummy cells have no
+       names in the extraction, so they are tied off to one state instead
+       of being given one by .ic (design failure 10).
    * - 20
      - The plan's CPU budget did not fit 45 minutes, and the sleep deck
        forced 10,000 steps of 100 ps over a microsecond in which nothing
@@ -263,7 +281,8 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - high
      - The sleep run with CLK held limits its step to 10 ns, holds before a
        wake last 20 ns, and the configurations run side by side.
-     - ROW20
+     - The sleep runs take 0.6 minutes each instead of 6. Each bench's CPU
+       time in the CI run is in Section 7 of the datasheet.
    * - 21
      - The wake bench read once, at a fixed edge, so it could not print a
        failing wake time.
@@ -271,11 +290,22 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - ``wake`` reads on every edge after READY, reports the first correct
        read, and prints the end of the run less the request when none of
        eight is correct.
-     - ROW21
+     - A copy with the wake count one edge longer (``WAKE_EDGES = 3`` in
+       ``benches/gen_decks.py``) reports 92.7 ns at ss, one cycle over the
+       72.7 ns of the design (``signoff sim signoff/tyrsleepram.toml wake
+       --corner ss`` on that copy). Design failure 3 shows the bench
+       printing 249 ns where no read is correct.
    * - 22
      - Two planted faults had no short row that caught them.
      - medium
      - The clamp-diode fault is aimed at ``retention_drop``, the narrow
        HDRA at the wake bench and the layout slip at the array's LVS. The
        clamp fault's second entry, on the model bench, waits for the model.
-     - ROW22
+     - In the CI run the shorted clamp diode fails ``retention_drop``
+       (17 s), the narrow HDRA fails ``wake_rail_recovery`` with 88.8% at ss
+       (238 s) and the missing bitline contact fails the array's LVS (5 s).
+       The narrow HDRA still restores VDDA to 95% of VDD in 23.6 ns at ss,
+       inside the two-edge wake count, so ``wake_rail_ready`` reads 99.1%
+       under it and cannot catch it. The row ``wake_rail_recovery`` holds
+       HDRA to its own sizing rule, VDDA within 5% of VDD 20 ns after it
+       turns on.

@@ -126,14 +126,23 @@ the edge rows, so they sit on VDDA, and they were first drawn with BL, BLB and
 WL at VSS. Such a cell is bistable, and the operating point of every sleeping
 deck left the 32 dummy-row cells at their metastable point, as in the first
 failure. At ff the clamp then fed 4.13 uA, VDDA sat at 0.49 V and the sleep
-current read 4.48 uA. The extraction gives the dummy nodes no readable names,
-so no deck could set their state by .ic. The dummy rows are now wired to one
-state: WL and BLB on VDDA and BL on VSS, so the access devices hold Q at VSS
-and QB at VDDA, which is the state their latch keeps. An operating point of
-the extracted array on a held 0.7 V rail, with no hint on the dummies, then
-draws 494 nA at ff (21.4 uA before), and the sleep bench at ff settles at
-0.785 V with 0.776 uA
-(``signoff sim signoff/tyrsleepram.toml sleep --corner ff``, extracted array).
+current read 4.48 uA. The extraction gives the dummy nodes no names, because
+the 32 dummies are alike to LVS, so no deck could set their state by .ic.
+
+The dummy rows were then wired with WL and BLB on VDDA and BL on VSS, so that
+the access devices would force Q low. That holds only where the access device
+beats the pull-up. At sf and -40 C on the retention rail both states stayed
+stable, the sleeping operating point found the wrong one, every dummy drew
+about 2.6 nA through its access devices, and VDDA fell to 0.385 V with the
+clamp feeding 84 nA (``signoff sim signoff/tyrsleepram.toml sleep --corner
+sf``).
+
+The dummy-row cell is now its own leaf cell, ``bitcell_dummy``, with Q tied
+to VSS by a Metal1 strap and WL, BL and BLB on VSS. Its QB then sits at VDDA
+and it has one operating point at any rail. The same sleep run gives 0.654 V
+at sf and 0.779 V with 0.802 uA at ff, and an operating point of the extracted
+array on a held 0.40 V rail at sf and -40 C, with no hint on the dummies,
+draws 35 pA.
 
 11 Time step collapsed again without the step limit
 ===================================================

@@ -5,7 +5,7 @@
 """Plots the N-curve that bench icrit wrote at each corner.
 
 Usage: python3 doc/plot_ncurve.py OUTPUT.png CORNER=RUN_FOLDER ...
-where each RUN_FOLDER holds the ncurve.txt of one icrit run.
+where each RUN_FOLDER holds the ncurve.txt and command.log of one icrit run.
 """
 
 import os
@@ -18,7 +18,18 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from dsm import critical_current, read_sweep  # noqa: E402
+import re  # noqa: E402
+
+from dsm import read_sweep  # noqa: E402
+
+
+def printed(folder, name):
+    """A figure that the icrit run printed, refined peaks included."""
+    text = open(os.path.join(folder, "command.log")).read()
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        sys.exit(f"{folder}: no single {name} in command.log")
+    return float(found[0])
 
 
 def main():
@@ -29,16 +40,17 @@ def main():
 
     for argument in sys.argv[2:]:
         corner, folder = argument.split("=", 1)
-        voltage, table = read_sweep(os.path.join(folder, "ncurve.txt"), 2)
-        current = table[:, 1]
-        result = critical_current(voltage, current)
+        _, table = read_sweep(os.path.join(folder, "ncurve.txt"), 2)
+        voltage, current = table[:, 0], -table[:, 1]
+        rail = printed(folder, "rail_v")
+        critical = printed(folder, "icrit_na")
         axes.plot(voltage, current * 1e6,
-                  label=f"{corner}: {result.critical * 1e9:.0f} nA")
+                  label=f"{corner}, {rail:.3f} V: {critical:.0f} nA")
 
     axes.axhline(0.0, color="black", linewidth=0.5)
     axes.set_xlabel("forced Q (V)")
     axes.set_ylabel("injected current (uA)")
-    axes.set_title("N-curves on the retention rail, 1.08 V")
+    axes.set_title("N-curves of the nominal cell on the retention rail")
     axes.legend(title="critical current", fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

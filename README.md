@@ -12,32 +12,35 @@ The periphery sits on its own gated rail and collapses in sleep.
 
 ```
  VDD ──┬───────────────┬──────────────────────────────┬──────── always on
-       │ HDRA ‖ CLAMP  │ HDRP                         │ VDDC
+       │ HDRA ‖ CLAMP  │ HDRP                         │ VDDC (sequencer)
        │   (VDDA)      │   (VDDP)                     │
  A[3:0] ─► registers, predecode, 16 NAND2 + WL driver ──WL[15:0]── WL clamps (ISO)
  CLK, CS, WE ─► timing: PRE_N, WLEN, WDE, SAE                  │
  D[15:0] ─► 16 columns: precharge, write driver ─BL/BLB─ 16 x 16 6T array (VDDA)
-            sense amplifier, output latch ─► Q_CORE ─► isolation (VDDC) ─► Q[15:0]
+            sense amplifier, output latch ─► Q_CORE ─► isolation (VDD) ─► Q[15:0]
  SLP_A, SLP_P, ISO, READY ─► from the bench until the sequencer is added
 ```
 
 ## Status
 
 The whole macro is built at transistor level from xschem leaf cells and
-hand-written SPICE above them. The sleep and wake sequencer, the real-number
-model, the drawn array and the planted faults are not built yet. Until the
-sequencer exists, every bench drives SLP_A, SLP_P, ISO and READY itself, with
-the timing of the sequencer's state table. Everything not met or not built is
-listed in `signoff/pending`.
+hand-written SPICE above them. The 16 x 16 array is drawn in Magic Tcl with a
+ring of dummy cells, is clean in the kit's DRC and in LVS, and every macro
+bench simulates its extraction. Three planted faults (a shorted clamp diode,
+a narrow array header and a missing bitline contact) are caught in CI. The
+sleep and wake sequencer and the real-number model are not built yet. Until
+the sequencer exists, every bench drives SLP_A, SLP_P, ISO and READY itself,
+with the timing of the sequencer's state table. Everything not met or not
+built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below was simulated on the schematic netlists, with estimated
-wire loads in place of extraction, since no layout is drawn and no model is
-built yet. All come from one CI run, `.ci/run` on a clean clone, which ran
-`signoff run signoff/tyrsleepram.toml` in 40 to 43 minutes on 8 cores (two
-runs, with equal figures). The last
-column gives the bench and options that repeat a figure alone with
+All figures below come from one CI run, `.ci/run` on a clean clone with an
+empty HOME, which took 46 minutes 26 seconds on 8 cores. The macro benches
+(rw, retention, sleep, wake, power) simulate the extracted array inside the
+schematic periphery; icrit, tcrit, column and sense simulate schematics. No
+figure comes from a model, which is not built yet. The last column gives the
+bench and options that repeat a figure alone with
 `signoff sim signoff/tyrsleepram.toml`. The worst corner is given where a row
 runs at several.
 
@@ -46,27 +49,43 @@ runs at several.
 | function_tt | 0 bits | 0 bits | tt | `retention --corner tt` |
 | function | 0 bits | 0 bits at every corner | all five | `retention --corner C` |
 | checkerboard | 0 bits | 0 bits at every corner | all five | `rw --corner C --at vdd=1.08` |
-| read_access | 6 ns | 4.04 ns (3.60 ns at -40 C) | ss, 105 C | `rw --corner ss --at temp=-40`, `--at temp=105` |
-| critical_current | 50 nA | 656 nA | ss, -40 C | `icrit --corner C --samples 100` |
-| sleep_current | 1.5 uA | 0.576 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
-| wake_time | 100 ns | 72.6 ns | ss, -40 C | `wake --corner ss --at temp=-40` |
-| active_current | 150 uA | 102.0 uA | tt, 1.2 V | `power --corner tt` |
-| sleep_rail (no limit) | | 0.648 to 0.810 V | | `sleep --corner C` |
-| critical_time_stretch | 1 ns (goal) | 0.531 ns, missed | tt | `tcrit --corner tt` |
-| sleep_current_stretch | 0.5 uA (goal) | 0.576 uA, missed | ff | `sleep --corner ff` |
-| unselected_wordline | 10 % | 1.57% | ff | `rw --corner C --at vdd=1.08` |
-| sense_split | 90 mV | 981 mV | ss, -40 C | `rw --corner C --at vdd=1.08` |
+| read_access | 6 ns | 3.61 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
+| read_access_hot | 6 ns | 4.03 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
+| critical_current | 50 nA | 628 nA | ss, -40 C | `icrit --corner C --samples 100 --at vdd=1.08` |
+| sleep_current (isolation included) | 1.5 uA | 0.802 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
+| wake_time | 100 ns | 72.7 ns | ss, -40 C | `wake --corner ss` |
+| active_current | 150 uA | 92.0 uA | tt, 1.2 V | `power --corner tt` |
+| sleep_rail (no limit) | | 0.637 to 0.805 V | | `sleep --corner C` |
+| critical_time_stretch | 1 ns (goal) | 0.560 ns, missed | tt | `tcrit --corner tt` |
+| sleep_current_stretch | 0.5 uA (goal) | 0.802 uA, missed | ff | `sleep --corner ff` |
+| retention_drop | 0.3 V | 0.396 V | tt | `icrit --corner C --samples 0` |
+| rail_drop_retention, rail_drop_wake | 0.3 V | 0.395 V | tt | `retention`, `wake --corner C` |
+| wake_rail_ready | 95 % | 99.98% | ss | `wake --corner ss` |
+| wake_rail_recovery | 95 % | 100.0% | ss | `wake --corner ss` |
+| unselected_wordline | 10 % | 4.58% | ff | `rw --corner C --at vdd=1.08` |
+| sense_split | 90 mV | 999 mV | ss, -40 C | `rw --corner C --at vdd=1.08` |
 | sense_offset | 10 mV sigma | 5.56 mV | ss | `sense --corner C --samples 30` |
+| column_errors | 0 bits | 0 bits on every sample | all five | `column --corner C --samples 4 --at vdd=1.08` |
+| column_split | 30 mV | 1011.8 mV | fs | `column --corner C --samples 4 --at vdd=1.08` |
 | output_cleared | 10 % | 0.003% | ff | `wake --corner C` |
-| wake_rail_held | 10 mV | under 0.01 mV | all five | `wake --corner C` |
+| wake_rail_held | 10 mV | 0.014 mV | tt | `wake --corner C` |
+| active_reads | 0 bits | 0 bits | tt | `power --corner tt` |
 | model_wake_agreement | 20 % | not built | | |
 | sequencer rows | | not built | | |
 
+The drawn array passes the kit's DRC and LVS in `signoff run
+signoff/array.toml`, with an area of 2120.4 um2 (dummy ring included) and an
+extracted bitline of 7.50 fF at ss against a 25 fF budget. The three planted
+faults are caught: a shorted clamp diode by `retention_drop`, a narrow HDRA by
+`wake_rail_recovery` and a missing bitline contact by the array's LVS. The
+datasheet (`doc/datasheet.rst`) gives the per-corner figures, the crossings
+run outside CI, the layout and each bench's CPU time.
 
 ## Set-up
 
-The kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, xschem and the `signoff` command
-must be installed. Then:
+The kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, xschem, Magic and the `signoff`
+command must be installed. The Python packages include `klayout`, which the
+rule script reads the array's GDS with. Then:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -81,7 +100,8 @@ The main job, the retention bench at the typical corner, prints its figures:
 signoff sim signoff/tyrsleepram.toml retention --corner tt
 ```
 
-The tests (pytest, then `signoff run` on every configuration in `signoff/`):
+The tests (pytest, then `signoff run` on every configuration in `signoff/`,
+side by side):
 
 ```
 make test
@@ -97,8 +117,15 @@ items that all stand in `signoff/pending`.
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | hand-written SPICE above the leaves, and the generated array |
-| `benches/` | ngspice decks and command benches |
+| `layout/` | Magic Tcl for the bitcell and the array, and the rule script |
+| `benches/` | ngspice decks, the generator of the macro decks, command benches |
 | `dsm/` | critical current and critical time measurement |
-| `tests/` | pytest tests and their inputs |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | datasheet, design review and design failures |
+| `tests/` | pytest tests, their inputs in `cases/`, planted faults in `faults/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/` | configuration of the crossings run outside CI (`make crossings`) |
+| `doc/` | datasheet, design review, design failures and plot scripts |
+
+`make` builds the leaf netlists, the array's GDS and the macro decks (into
+`build/`). The decks name the cell nodes of the extracted array; for a run
+with `--schematic`, remove `build/benches` and build them with
+`make netlists ARRAY=schematic`.
