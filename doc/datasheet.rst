@@ -687,7 +687,10 @@ LVS, extraction, its bitline row and its fault) took 0.9 minutes.
      - 337.1
      -
 
-The run misses the 45-minute aim by a minute and a half. The extracted array
+The run misses the 45-minute aim by a minute and a half. A later run of the
+same code on the final commit, after only the documents had changed, took
+44 minutes 51 seconds with equal figures, so the wall time sits at the aim
+and moves with the order in which the long runs start. The extracted array
 made the longest rw run about 30% longer than on the estimated wire loads
 (23.4 against 17.9 minutes), and the 100 ps step limit that the macro decks
 need (design failure 11) sets most of their cost. Six rw runs of up to 23
