@@ -158,3 +158,14 @@ vdd=1.08`` on that copy). The limit stays on every deck that clocks the
 macro. The decks that start asleep now run at reltol 1e-3 like the others,
 since the fix of failure 5 lets their operating point converge at ss and
 -40 C at that tolerance, and only the sleep deck keeps 1e-4.
+
+12 A recovered solver warning failed a margin sample
+====================================================
+
+In the first whole CI run one of the 500 critical-current samples (ss,
+sample 65) stopped the row. Its coarse sweep began with "singular matrix" at
+a pull-down's internal node, ngspice recovered by gmin stepping and the sweep
+finished, but the margin code counted every singular-matrix warning as a
+failed run. The warning is no longer a failure, while a failed gmin or source
+stepping, a non-converged or aborted analysis and every error still are.
+Repeated alone, that sample gives 676 nA, and the next CI run passed all 500.
