@@ -5,14 +5,16 @@
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
-DECKS     := $(addprefix build/benches/,rw.sp sleep.sp wake.sp power.sp)
+DECKS     := $(addprefix build/benches/,rw.sp sleep.sp sleep_clock.sp wake.sp power.sp)
+STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK := ihp-sg13g2
 
 .PHONY: all cells netlists test pytest signoff clean
 
-all: cells netlists layout
+all: cells sequencer netlists layout
 
 # ----------------------------------------------------------------------------
 #  Leaf cells
@@ -29,6 +31,34 @@ build/cells/%.spice: cells/%.sch
 	@echo "netlisted $*"
 
 # ----------------------------------------------------------------------------
+#  Sequencer gate netlist
+# ----------------------------------------------------------------------------
+
+.PHONY: sequencer
+sequencer: build/rtl/tyrsleep_seq.sp
+
+# Ports that share a net get a kit buffer (insbuf), so every port of the
+# subcircuit is its own node.
+build/rtl/tyrsleep_seq.json: rtl/tyrsleep_seq.sv
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang $<; synth -top tyrsleep_seq -flatten -nofsm; \
+	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); splitnets -ports; opt_clean -purge; \
+	    insbuf -buf sg13g2_buf_1 A X; opt_clean -purge; stat -liberty $(LIBERTY); write_json $@" > /dev/null
+
+build/rtl/tyrsleep_seq.sp: build/rtl/tyrsleep_seq.json rtl/gates_to_spice.py
+	python3 rtl/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# The stock OpenROAD flow and the Icarus benches run under sign-off; these
+# targets run them alone into build/.
+.PHONY: flow logic
+flow:
+	python3 flow/seq_flow.py
+
+logic:
+	python3 benches/seq_logic.py bench
+	python3 benches/seq_logic.py reset
+
+# ----------------------------------------------------------------------------
 #  Generated netlist and decks
 # ----------------------------------------------------------------------------
 
@@ -42,7 +72,7 @@ spice/array.sp: spice/gen_array.py
 # runs with --schematic.
 ARRAY ?= extracted
 
-$(DECKS) &: benches/gen_decks.py benches/stimulus.py
+$(DECKS) &: benches/gen_decks.py benches/stimulus.py build/rtl/tyrsleep_seq.sp
 	python3 benches/gen_decks.py build/benches $(if $(filter schematic,$(ARRAY)),--schematic-array)
 
 # ----------------------------------------------------------------------------

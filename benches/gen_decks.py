@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-#  gen_decks.py    types out the macro decks rw, sleep, wake, power
+#  gen_decks.py    types out the macro decks
 # ============================================================================
-"""Writes the macro decks rw.sp, sleep.sp, wake.sp and power.sp into a build folder.
+"""Writes the macro decks rw, sleep, sleep_clock, wake and power into a build folder.
 
 The decks repeat one access per word and one check per bit, so they are typed
 out here and not committed. With --schematic-array the cell nodes keep the
@@ -25,6 +25,7 @@ WAKE_READS = 8
 HOLD = 20e-9
 RECOVERY = 20e-9
 SLEEP_TIME = 1e-6
+CLOCKED_EDGES = 12
 PROBE_CELL = (STORED_WORD, 0)
 
 
@@ -132,8 +133,8 @@ def sleep_deck(extracted):
     timeline.hold(SLEEP_TIME)
     middle, stop = SLEEP_TIME / 2, SLEEP_TIME
     probe, probe_lines = cell_probe(extracted)
-    saves = ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "i(vvdd)", "i(vvddc)",
-             "v(slp_a)", "v(slp_p)", "v(iso)", probe]
+    saves = ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "i(vvdd)", "i(vvddc)", probe]
+    saves += s.SEQUENCER_PROBES
     control = s.sequencer_start() + probe_lines + [
         f"meas tran vdda_mid find v(xmacro.xcore.vdda) at={middle:.4e}",
         f"meas tran vdda_end find v(xmacro.xcore.vdda) at={stop:.4e}",
@@ -172,6 +173,35 @@ def sleep_deck(extracted):
     return s.deck("sleep: supply current and array rail in sleep equilibrium", timeline, extra,
                   saves, "\n".join(control), stop, reltol=s.SLEEP_RELTOL, max_step=s.HELD_STEP,
                   array=not extracted)
+
+
+def sleep_clock_deck(extracted):
+    """Sleep equilibrium with CLK running, so the VDD and VDDC currents can be told apart."""
+    timeline = s.Timeline(state="SLEEP")
+    edges = [timeline.edge(s.IDLE) for _ in range(CLOCKED_EDGES)]
+    stop = timeline.end()
+    start = edges[2]
+    probe, probe_lines = cell_probe(extracted)
+    saves = ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "i(vvdd)", "i(vvddc)", probe]
+    saves += s.SEQUENCER_PROBES
+    control = s.sequencer_start() + probe_lines + [
+        f"meas tran ivdd avg i(vvdd) from={start:.4e} to={stop:.4e}",
+        f"meas tran ivddc avg i(vvddc) from={start:.4e} to={stop:.4e}",
+        f"meas tran vdda_end find v(xmacro.xcore.vdda) at={stop:.4e}",
+        f"meas tran slp_a_high min v(xmacro.slp_a) from={start:.4e} to={stop:.4e}",
+        "let current_ua = -ivdd * 1e6",
+        "let vddc_current_ua = -ivddc * 1e6",
+        "let rail_v = vdda_end",
+        "let headers_off_v = slp_a_high",
+        'echo "rail_v = $&rail_v"',
+        'echo "headers_off_v = $&headers_off_v"',
+        'echo "vddc_current_ua = $&vddc_current_ua"',
+        'echo "current_ua = $&current_ua"',
+    ]
+    extra = "* sleep equilibrium: both headers off, cells on their stored data\n"
+    extra += s.cell_states(stored_pattern(), extracted)
+    return s.deck("sleep_clock: sleep currents of VDD and VDDC with CLK running", timeline, extra,
+                  saves, "\n".join(control), stop, reltol=s.SLEEP_RELTOL, array=not extracted)
 
 
 # ----------------------------------------------------------------------------
@@ -231,18 +261,19 @@ def wake_deck(extracted, wake_edges=WAKE_EDGES):
     stop = timeline.end()
     expected = stored[STORED_WORD]
     probe, probe_lines = cell_probe(extracted)
-    saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)",
-                                "v(slp_a)", "v(slp_p)", "v(iso)", probe]
+    saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", probe]
+    saves += s.SEQUENCER_PROBES + ["v(sleep)", "v(ready)"]
     control = s.sequencer_start() + probe_lines
     control += [
         f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}",
         "let vdda_start = v(xmacro.xcore.vdda)[0]",
         "let rail_step_mv = 1000 * abs(vdda_request - vdda_start)",
         "let drop_v = vsupply - vdda_request",
-        f"meas tran vdda_ready find v(xmacro.xcore.vdda) at={ready_time:.4e}",
-        f"meas tran vddp_ready find v(xmacro.xcore.vddp) at={ready_time:.4e}",
+        f"meas tran ready_rise when v(ready)=$&vhalf rise=1 td={request:.4e}",
+        "meas tran vdda_ready find v(xmacro.xcore.vdda) at=$&ready_rise",
+        "meas tran vddp_ready find v(xmacro.xcore.vddp) at=$&ready_rise",
         "let ready_rail_pct = 100 * vdda_ready / vsupply",
-        "meas tran header_on when v(slp_a)=$&vhalf fall=1",
+        "meas tran header_on when v(xmacro.slp_a)=$&vhalf fall=1",
         f"let recovery_time = header_on + {RECOVERY:.4e}",
         "meas tran vdda_recovered find v(xmacro.xcore.vdda) at=$&recovery_time",
         "let recovery_pct = 100 * vdda_recovered / vsupply",
@@ -268,11 +299,15 @@ def wake_deck(extracted, wake_edges=WAKE_EDGES):
         'echo "recovery_pct = $&recovery_pct"',
         'echo "q_before_read_pct = $&q_before_read_pct"',
         'echo "wake_ns = $&wake_ns"',
+        "* waveforms for the datasheet's wake plot, left in the run folder",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "wrdata wake_waves.txt v(sleep) v(xmacro.xcore.vdda) v(xmacro.xcore.vddp) v(ready) v(q0)",
     ]
     extra = "* sleep equilibrium: both headers off, cells on their stored data\n"
     extra += s.cell_states(stored, extracted)
     return s.deck("wake: wake request to the first correct read", timeline, extra,
-                  saves, "\n".join(control), stop, array=not extracted)
+                  saves, "\n".join(control), stop, array=not extracted, abstol=s.WAKE_ABSTOL)
 
 
 # ----------------------------------------------------------------------------
@@ -305,7 +340,8 @@ def power_deck(extracted):
                   saves, "\n".join(control), stop, array=not extracted)
 
 
-DECKS = {"rw": rw_deck, "sleep": sleep_deck, "wake": wake_deck, "power": power_deck}
+DECKS = {"rw": rw_deck, "sleep": sleep_deck, "sleep_clock": sleep_clock_deck, "wake": wake_deck,
+         "power": power_deck}
 
 
 def main():

@@ -56,8 +56,8 @@ def entry_timeline():
     return timeline, off_edge + 5e-9
 
 
-def wake_timeline():
-    timeline = s.Timeline(state="SLEEP")
+def wake_timeline(registers):
+    timeline = s.Timeline(state="SLEEP", flops=registers)
     timeline.hold(HOLD)
     timeline.edge(s.IDLE)
     restart = timeline.edge(s.IDLE)
@@ -70,9 +70,10 @@ def wake_timeline():
     return timeline, request, reads
 
 
-def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, extracted):
+def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, extracted,
+               abstol=None):
     text = s.deck(title, timeline, extra, save, control, stop, root=os.getcwd(),
-                  array=not extracted)
+                  array=not extracted, abstol=abstol)
     title_line, rest = text.split("\n", 1)
     with open(path, "w") as handle:
         handle.write(f"{title_line}\n.include {header}\n.include {netlist}\n{rest}")
@@ -117,6 +118,12 @@ def main():
             control.append(f"meas tran {name}_qb find {qb} at={stop - 1e-9:.4e}")
             control.append(f"let {name} = {name}_q - {name}_qb")
             control.append(f'echo "cell {row} {column} = $&{name}"')
+    flops = s.sequencer_flops()
+    for flop in flops:
+        name = flop.lower()
+        saves.append(s.flop_node(flop, "q"))
+        control.append(f"meas tran {name} find {s.flop_node(flop, 'q')} at={stop - 1e-9:.4e}")
+        control.append(f'echo "flop {flop} = $&{name}"')
     extra = "* array started at all zeros\n" + s.cell_states([[0] * s.BITS] * s.WORDS, extracted)
     entry = os.path.join(folder, "entry.sp")
     write_deck(entry, "retention entry: checkerboard written, headers turned off", timeline, extra,
@@ -129,11 +136,16 @@ def main():
         found += 1
     if found != s.WORDS * s.BITS:
         fail(f"{found} cell states read from the entry run")
+    states = dict(re.findall(r"^flop (Xff_\S+) = (\S+)\s*$", text, re.M))
+    if sorted(states) != sorted(flops):
+        fail(f"{len(states)} of {len(flops)} sequencer flops read from the entry run")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0")) or fail("SIGNOFF_VDD is not set")
+    registers = {flop[len("Xff_"):]: int(float(value) > vdd / 2) for flop, value in states.items()}
     entry_errors = sum(held[w][b] != pattern()[w][b] for w in range(s.WORDS) for b in range(s.BITS))
 
     # sleep equilibrium, wake and read back
-    timeline, request, reads = wake_timeline()
-    saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "v(slp_a)", "v(slp_p)", "v(iso)"]
+    timeline, request, reads = wake_timeline(registers)
+    saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)"] + s.SEQUENCER_PROBES
     control = s.sequencer_start() + [s.strobe_checks(reads)]
     control.append(f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}")
     control.append("let drop = vsupply - vdda_request")
@@ -143,7 +155,8 @@ def main():
     extra = "* sleep equilibrium from the entry run's final cell states\n" + s.cell_states(held, extracted)
     wake = os.path.join(folder, "wake.sp")
     write_deck(wake, "retention wake: held data woken and read back", timeline, extra,
-               saves, "\n".join(control), timeline.end(), header, netlist, extracted)
+               saves, "\n".join(control), timeline.end(), header, netlist, extracted,
+               abstol=s.WAKE_ABSTOL)
     text = run(folder, wake)
 
     print(f"errors = {figure(text, 'errors'):g}")

@@ -3,6 +3,7 @@
 # ============================================================================
 """Builds PWL sources, the macro instance and its loads for the macro decks."""
 
+import os
 import re
 
 PERIOD = 20e-9
@@ -17,21 +18,91 @@ HELD_STEP = "10n"
 # The sleep deck reads picoampere rail currents, so it keeps the tighter tolerance.
 ACTIVE_RELTOL = "1e-3"
 SLEEP_RELTOL = "1e-4"
+# With the sequencer's gates in the macro the time step collapsed at tt as VDDP
+# came up after a wake (73 ns in the wake deck). A 100 pA current tolerance
+# carries it, and nothing in a waking deck is read at that level.
+WAKE_ABSTOL = "1e-10"
 WORDS = 16
 BITS = 16
 
 INPUTS = ["CS", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(BITS)]
-SEQUENCER = ["SLP_A", "SLP_P", "ISO", "READY"]
+SEQUENCER_INPUTS = ["SLEEP", "RST_N"]
 
-STATES = {
-    "ACTIVE": {"SLP_A": 0, "SLP_P": 0, "ISO": 0, "READY": 1},
-    "DRAIN": {"SLP_A": 0, "SLP_P": 0, "ISO": 0, "READY": 0},
-    "ISOLATE": {"SLP_A": 0, "SLP_P": 0, "ISO": 1, "READY": 0},
-    "SLEEP": {"SLP_A": 1, "SLP_P": 1, "ISO": 1, "READY": 0},
-    "WAKE": {"SLP_A": 0, "SLP_P": 0, "ISO": 1, "READY": 0},
-}
+# ----------------------------------------------------------------------------
+#  Sequencer
+# ----------------------------------------------------------------------------
+
+# state codes and wake count of rtl/tyrsleep_seq.sv
+STATE_CODES = {"WAKE": 0, "ACTIVE": 1, "DRAIN": 2, "ISOLATE": 3, "SLEEP": 4}
+N_WAKE = 2
+RESET_TIME = 5e-9
+# SLEEP changes 1 ns after the falling edge ahead of the edge that samples it
+SLEEP_DELAY = 1e-9
+SEQUENCER_NETLIST = "build/rtl/tyrsleep_seq.sp"
+SEQUENCER_PROBES = ["v(xmacro.slp_a)", "v(xmacro.slp_p)", "v(xmacro.iso)"]
 
 MACRO_PROBE = "xmacro.xcore"
+
+
+def register_values(state):
+    """Each register bit of the sequencer, by every name Yosys may give its flop, in one state."""
+    code = STATE_CODES[state]
+    headers_off = int(state == "SLEEP")
+    ready = int(state == "ACTIVE")
+    return {
+        "state_0": code & 1, "state_1": (code >> 1) & 1, "state_2": (code >> 2) & 1,
+        "count_0": 0, "count_1": 0,
+        "headers_off": headers_off, "slp_a": headers_off, "slp_p": headers_off,
+        "outputs_open": int(state in ("ACTIVE", "DRAIN")),
+        "ready_q": ready, "ready": ready,
+    }
+
+
+def sequencer_flops(root="."):
+    """Flop instance names of the sequencer's gate netlist, Xff_<register bit>."""
+    path = os.path.join(root, SEQUENCER_NETLIST)
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"{path} is missing; run make netlists")
+    with open(path) as handle:
+        flops = re.findall(r"^(Xff_\S+)\s", handle.read(), re.M)
+    if not flops:
+        raise ValueError(f"{path} has no flops")
+    return flops
+
+
+def flop_node(flop, side):
+    """Slave latch of the kit's reset flop: net5 follows Q, net2 is its complement."""
+    return f"v(xmacro.xseq.{flop.lower()}.{'net5' if side == 'q' else 'net2'})"
+
+
+def sequencer_states(values, root="."):
+    """.ic lines that hold each flop's low slave node at 0 V through the operating point.
+
+    With CLK held low the slave latches hold, so the state set here is the one
+    the run starts from. Left alone they settle at Q = 0, which is WAKE.
+    """
+    lines = []
+    for flop in sequencer_flops(root):
+        name = flop[len("Xff_"):]
+        if name not in values:
+            raise KeyError(f"sequencer flop {flop} holds no known register bit")
+        low = "qb" if values[name] else "q"
+        lines.append(f".ic {flop_node(flop, low)}=0")
+    return "\n".join(lines)
+
+
+def next_state(state, count, sleep):
+    """One rising edge of the sequencer, as the RTL has it."""
+    if state == "ACTIVE":
+        return ("DRAIN" if sleep else "ACTIVE"), 0
+    if state == "DRAIN":
+        return ("ISOLATE" if sleep else "ACTIVE"), 0
+    if state == "ISOLATE":
+        return ("SLEEP" if sleep else "WAKE"), 0
+    if state == "SLEEP":
+        return ("SLEEP" if sleep else "WAKE"), 0
+    count += 1
+    return ("ACTIVE", 0) if count == N_WAKE else ("WAKE", count)
 
 
 def checkerboard(word, inverse=False):
@@ -52,12 +123,23 @@ IDLE = access(0, select=False)
 
 
 class Timeline:
-    """Clock edges with the inputs taken on each and the state that follows it."""
+    """Clock edges with the inputs taken on each and the sequencer state that follows it.
 
-    def __init__(self, start=10e-9, state="WAKE", inputs=None):
+    The states are the sequencer's. A timeline that starts in WAKE pulses RST_N,
+    one that starts elsewhere has its flops set by .ic. The SLEEP level that each
+    edge needs is derived from the state named after it, and a state that the
+    sequencer would not reach stops the deck from being written.
+    """
+
+    def __init__(self, start=10e-9, state="WAKE", inputs=None, flops=None):
         self.time = start
         self.edges = []
-        self.steps = {name: [(0.0, value)] for name, value in STATES[state].items()}
+        self.state, self.count = state, 0
+        self.first_state = state
+        self.flops = flops if flops is not None else register_values(state)
+        self.steps = {"SLEEP": [(0.0, int(state == "SLEEP"))], "RST_N": [(0.0, 1)]}
+        if state == "WAKE":
+            self.steps["RST_N"] = [(0.0, 0), (RESET_TIME, 1)]
         for name, value in (inputs or IDLE).items():
             self.steps[name] = [(0.0, value)]
         self.clock = [(0.0, 0)]
@@ -67,6 +149,13 @@ class Timeline:
         if self.steps[name][-1][1] != value:
             self.steps[name].append((time, value))
 
+    def _sleep_for(self, state):
+        """SLEEP level at the next edge that moves the sequencer into state."""
+        for sleep in (self.steps["SLEEP"][-1][1], 1 - self.steps["SLEEP"][-1][1]):
+            if next_state(self.state, self.count, sleep)[0] == state:
+                return sleep
+        raise ValueError(f"the sequencer cannot go from {self.state} to {state}")
+
     def edge(self, inputs=None, state=None):
         """One clock cycle: inputs valid at this edge, state entered after it."""
         if inputs is not None:
@@ -74,11 +163,12 @@ class Timeline:
             for name, value in inputs.items():
                 self._set(name, change, value)
         edge_time = self.time
+        sleep = self._sleep_for(state if state is not None else self.state if self.state != "WAKE"
+                                else next_state(self.state, self.count, 0)[0])
+        self._set("SLEEP", edge_time - PERIOD / 2 + SLEEP_DELAY, sleep)
+        self.state, self.count = next_state(self.state, self.count, sleep)
         self.clock.append((edge_time, 1))
         self.clock.append((edge_time + PERIOD / 2, 0))
-        if state is not None:
-            for name, value in STATES[state].items():
-                self._set(name, edge_time + SETTLE, value)
         self.edges.append(edge_time)
         self.last_edge = edge_time
         self.time = edge_time + PERIOD
@@ -95,12 +185,19 @@ class Timeline:
             lines.append(_pwl(f"V{name.lower()}", f"{name.lower()}_source", self.steps[name]))
         return "\n".join(lines)
 
+    def flop_states(self, root="."):
+        """Flop states for a timeline that does not start from reset."""
+        if self.first_state == "WAKE":
+            return "* sequencer reset by RST_N"
+        return (f"* sequencer started in {self.first_state}\n"
+                + sequencer_states(self.flops, root))
+
     def end(self):
         return self.time
 
 
 def _signal_order(name):
-    order = INPUTS + SEQUENCER
+    order = INPUTS + SEQUENCER_INPUTS
     return order.index(name)
 
 
@@ -137,16 +234,16 @@ def fixture():
         "",
         "* input drivers",
     ]
-    for pin in pins + [name.lower() for name in SEQUENCER]:
+    for pin in pins + [name.lower() for name in SEQUENCER_INPUTS]:
         lines.append(f"Xdrv_{pin} {pin} {pin}_source vbench 0 sg13g2_buf_2")
     lines.append("")
     lines.append("* macro")
     lines.append("Xmacro vdd vddc 0 " + " ".join(pins))
     lines.append("+ " + " ".join(outputs))
-    lines.append("+ slp_a slp_p iso ready tyrsleepram")
+    lines.append("+ sleep rst_n ready tyrsleepram")
     lines.append("")
     lines.append("* output loads: one gate input and 10 fF of wire")
-    for pin in outputs:
+    for pin in outputs + ["ready"]:
         lines.append(f"Xload_{pin} {pin}_load {pin} vbench 0 sg13g2_inv_1")
         lines.append(f"Xwire_{pin} {pin} 0 cparasitic C=10f")
     return "\n".join(lines)
@@ -155,7 +252,8 @@ def fixture():
 def includes(root="$ROOT", array=True):
     files = ["array"] if array else []
     files += ["column", "decoder", "control", "sram_core", "tyrsleepram"]
-    return "\n".join(f".include {root}/spice/{name}.sp" for name in files)
+    lines = [f".include {root}/spice/{name}.sp" for name in files]
+    return "\n".join(lines + [f".include {root}/{SEQUENCER_NETLIST}"])
 
 
 def cell_node(row, column, side="q", extracted=False):
@@ -192,8 +290,8 @@ def cell_states(words, extracted=False):
 def sequencer_start():
     """Control lines that print the sequencer levels a run starts from."""
     lines = []
-    for name in ("slp_a", "slp_p", "iso"):
-        lines.append(f"let {name}_start = v({name})[0]")
+    for name, probe in zip(("slp_a", "slp_p", "iso"), SEQUENCER_PROBES):
+        lines.append(f"let {name}_start = {probe}[0]")
         lines.append(f'echo "{name}_start_v = $&{name}_start"')
     return lines
 
@@ -237,7 +335,7 @@ def quiet(control):
 
 
 def deck(title, timeline, extra, save, control, stop, reltol=ACTIVE_RELTOL, max_step=MAX_STEP,
-         root="$ROOT", array=True):
+         root="$ROOT", array=True, netlist_root=".", abstol=None):
     """A whole deck: fixture, sources, initial hints and the control block."""
     lines = [
         f"* {title}",
@@ -248,11 +346,13 @@ def deck(title, timeline, extra, save, control, stop, reltol=ACTIVE_RELTOL, max_
         "",
         timeline.sources(),
         "",
+        timeline.flop_states(netlist_root),
+        "",
         extra,
         "",
         "* Looser tolerances keep a macro run to minutes. With the default vntol and a",
         "* 500 ps step limit the time step collapsed when all sense amplifiers fired.",
-        f".option reltol={reltol} vntol=1e-5 klu",
+        f".option reltol={reltol} vntol=1e-5" + (f" abstol={abstol}" if abstol else "") + " klu",
         "",
         ".control",
         "set num_threads=1",

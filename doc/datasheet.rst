@@ -2,28 +2,78 @@
 TyrSleepRam datasheet
 =====================
 
-1 Description
-=============
+1 Design
+========
 
 TyrSleepRam is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2 that
 keeps its data through sleep on a lowered array rail. It is built from sg13_lv
 MOS only. A word is one row of 16 six-transistor cells, so every column has its
-own precharge, write driver, sense amplifier and output latch.
+own precharge, write driver, sense amplifier and output latch, and there is no
+column multiplexer.
 
 The array sits on its own rail VDDA. In sleep the array header HDRA turns off,
 and a stack of two diode-connected NMOS between VDD and VDDA (the clamp) holds
 VDDA where the clamp current equals the array leakage. The clamp is built from
-the same lv NMOS as the cell pull-downs, so the retention rail follows the array
-leakage over process and temperature. The periphery sits on VDDP, whose header
-HDRP turns off in sleep, and a small NMOS driven by the header gate then holds
-VDDP at VSS, so no periphery node floats. The output isolation gates, the
-wordline clamps and the header gate buffers sit on VDD, so their leakage
-counts in the sleep current. The always-on supply VDDC is kept for the
-sequencer and its clock buffer.
+the same lv NMOS as the cell pull-downs, so the retention rail follows the
+array leakage over process and temperature. The cell and the clamp are sized
+together from the critical current of the cell's N-curve under mismatch, on
+the rail that the clamp sets. The periphery sits on VDDP, whose header HDRP
+turns off in sleep, and a small NMOS driven by the header gate then holds VDDP
+at VSS, so no periphery node floats. A sequencer on the always-on supply VDDC
+turns the headers off and on, isolates the outputs, holds the wordlines low
+and counts the wake delay. The output isolation gates, the wordline clamps and
+the header gate buffers sit on VDD, so their leakage counts in the sleep
+current.
+
+The blocks and their supplies are shown in the following diagram.
+
+::
+
+   VDD ──┬────────────────┬────────────────────────────────┬────────── always on
+         │ HDRA ‖ clamp   │ HDRP                           │ VDDC
+         │   (VDDA)       │   (VDDP)                       │
+   A[3:0] ─► registers, predecode, 16 NAND2, WL drivers ──WL[15:0]── WL clamps (ISO)
+   CLK, CS, WE ─► control: PRE_N, WLEN, WDE, SAE                       │
+   D[15:0] ─► 16 columns: precharge, write driver ──BL/BLB── 16 x 16 6T array (VDDA)
+              sense amplifier, output latch ─► Q_CORE ─► isolation (VDD) ─► Q[15:0]
+   SLEEP, RST_N ─► sequencer (VDDC) ─► SLP_A, SLP_P, ISO, READY
+
+The devices that set the retention rail and the sleep current are listed in
+the following table, with W/L in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - Cell pull-up
+     - 0.15/0.50
+     - long L cuts PMOS leakage and keeps the pull-up weaker than the access
+       device for writes
+   * - Cell pull-down
+     - 0.30/0.13
+     - minimum L, where lv NMOS leak least per um
+   * - Cell access device
+     - 0.15/0.13
+     - half the pull-down width, for read stability at fs
+   * - Clamp, two diodes in series
+     - 1.0/1.0 each
+     - large gate area for small threshold mismatch, body at VSS to lower the
+       rail at ff
+   * - HDRA
+     - 2.0/0.2, 2 fingers
+     - VDDA restored within 20 ns at ss
+   * - HDRP
+     - 300/0.5, 30 fingers
+     - VDDP droop at most 5% in a write at ss, long L for leakage
+   * - VDDP discharge NMOS
+     - 0.3/0.13
+     - holds the collapsed VDDP at VSS
 
 The array is drawn and is simulated from its extraction in every macro bench.
 The periphery, headers and clamp are simulated from their schematics with
-estimated wire loads.
+estimated wire loads, and from CI-S the sequencer from its gate netlist.
 
 2 Pins
 ======
@@ -39,12 +89,12 @@ rising edge of CLK.
      - Function
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V core supply of array, periphery, headers and output
-       isolation; ground
+     - 1.08 to 1.32 V core supply of the array, periphery, headers and output
+       isolation, and ground
    * - VDDC
      - supply
      - always-on supply of the sequencer and its clock buffer, tied to VDD on
-       chip; nothing draws from it until the sequencer is added
+       chip
    * - CLK
      - input
      - access clock, up to 50 MHz
@@ -60,22 +110,37 @@ rising edge of CLK.
    * - D[15:0]
      - input
      - write data
+   * - SLEEP
+     - input
+     - synchronous sleep request, held at 1 for as long as the macro is to
+       sleep
+   * - RST_N
+     - input
+     - asynchronous reset of the sequencer, active low, after which the
+       macro wakes
    * - Q[15:0]
      - output
      - read data, held until the next read, 0 while ISO is 1 and after wake
        until the first read
-   * - SLP_A, SLP_P
-     - input
-     - array and periphery header off while 1
-   * - ISO
-     - input
-     - isolates the outputs and holds every wordline low while 1
    * - READY
-     - input
+     - output
      - 1 when an access on the next rising edge is accepted
 
-SLP_A, SLP_P, ISO and READY are driven by the testbench with the timing of the
-sequencer's state table until the sequencer is added, and then become internal.
+The sequencer's outputs are internal nets of the macro. They are listed in the
+following table because the testbenches probe them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Function
+   * - SLP_A
+     - turns HDRA off while 1
+   * - SLP_P
+     - turns HDRP off while 1
+   * - ISO
+     - clears the output latches, forces Q to 0, holds every wordline low and
+       blocks WLEN, WDE and SAE while 1
 
 3 Operation
 ===========
@@ -89,252 +154,372 @@ write driver pulls BL or BLB of every column to VSS. In a read a delay chain
 started by the wordline enable fires the sense amplifiers, which isolate their
 bitlines and latch, and the output latches update Q_CORE. The wordline falls
 with the falling CLK edge and the bitlines are precharged while CLK is low.
+The outputs are Q = Q_CORE & !ISO, taken through a NAND2 and an inverter on
+VDD, so a floating Q_CORE meets an off NMOS in series and draws no current.
 
 3.2 Sleep and wake
 ------------------
 
-ISO rises one edge before the headers turn off and falls two edges after they
-turn on, so no wordline rises while VDDA or VDDP is low. In sleep the bitlines
-sit near VSS, the registers lose their state and the output latches are
-cleared.
-
-3.3 Retention rail
-------------------
-
-In sleep VDDA settles where the current of the clamp and the off header
-equals the leakage of the array. The clamp is two diode-connected NMOS of
-W = 1.0 um and L = 1.0 um in series, with their body at VSS. The large gate
-area keeps the clamp's threshold mismatch small, and the body at VSS raises
-the threshold of both devices by the body effect, which lowers the rail and
-the sleep current at ff. The cell uses pull-ups of 0.15/0.50 um, pull-downs
-of 0.30/0.13 um and access devices of 0.15/0.13 um. The long pull-up cuts
-PMOS leakage and keeps the pull-up weaker than the access device for writes.
-
-The critical current is the smaller N-curve peak of one cell on the rail that
-the clamp sets for a sleeping array at the same corner. The bench (icrit)
-holds the whole array netlist, dummy rows included, with every column loaded
-by its precharge, write driver and sense amplifier on a VDDP held at VSS, as
-the sleeping macro loads it. Each peak found on a 33-point sweep is measured
-again on a dense 13-point sweep around it before Newton iteration on the
-spline's slope. The following table gives the nominal cell at each corner's
-own supply, from the schematic, in the CI run described in Section 4.
+The sequencer has five states, listed in the following table. Every
+transition happens on a rising CLK edge, and every output is registered, so
+no decode glitch reaches a header or the isolation.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Rail V_ret (V)
-     - VDD less V_ret (V)
-     - Critical current (nA)
-   * - tt, 1.20 V, 27 C
-     - 0.804
-     - 0.396
-     - 2810
-   * - ss, 1.08 V, -40 C
-     - 0.663
-     - 0.417
-     - 800
-   * - ff, 1.32 V, 105 C
-     - 0.779
-     - 0.541
-     - 3044
-   * - sf, 1.08 V, -40 C
-     - 0.648
-     - 0.432
-     - 1611
-   * - fs, 1.08 V, 105 C
-     - 0.637
-     - 0.443
-     - 918
+   * - State
+     - SLP_A
+     - SLP_P
+     - ISO
+     - READY
+     - Next state
+   * - ACTIVE
+     - 0
+     - 0
+     - 0
+     - 1
+     - DRAIN when SLEEP is 1
+   * - DRAIN
+     - 0
+     - 0
+     - 0
+     - 0
+     - ISOLATE when SLEEP is 1, else ACTIVE
+   * - ISOLATE
+     - 0
+     - 0
+     - 1
+     - 0
+     - SLEEP when SLEEP is 1, else WAKE
+   * - SLEEP
+     - 1
+     - 1
+     - 1
+     - 0
+     - WAKE when SLEEP is 0
+   * - WAKE
+     - 0
+     - 0
+     - 1
+     - 0
+     - ACTIVE after N_WAKE = 2 edges
 
-The N-curves of these runs are shown in the following figure. It was made by
-``python3 doc/plot_ncurve.py doc/ncurve.png CORNER=FOLDER ...`` from the
-``ncurve.txt`` and ``command.log`` that each nominal run left in its folder.
+Reset enters WAKE, so the macro powers up as it wakes. An access taken on the
+edge that samples SLEEP completes in DRAIN, because ISO rises only on the next
+edge. ISO rises one edge before the headers turn off and falls N_WAKE edges
+after they turn on, so no wordline can rise while VDDA or VDDP is low. A SLEEP
+request withdrawn in DRAIN or ISOLATE turns back without turning a header off,
+and a header is never off while ISO is 0. N_WAKE is sized from the slowest
+recovery of VDDA and VDDP over the corners (row ``wake_rail_ready``).
 
-.. image:: ncurve.png
-   :alt: N-curves of the nominal cell on the retention rail at the five corners
+3.3 Rails in sleep
+------------------
 
-The bench's rail lies within 0.16 mV of the sleep bench's at every corner
-when both run on the schematic array (``signoff sim
-signoff/tyrsleepram.toml sleep --corner C --schematic`` with the decks built
-by ``make netlists ARRAY=schematic``: tt 0.8040, ss 0.6631, ff 0.7790, sf
-0.6483, fs 0.6370 V). The extracted array sits 4.0 mV higher at ss and
-5.6 mV higher at sf, both at -40 C, and within 1 mV at the other corners,
-which gives the cells more margin than the schematic row shows.
+In sleep VDDA settles where the current of the clamp and the off HDRA equals
+the leakage of the array. The rails decay through leakage alone, which takes
+tens of microseconds at 27 C and milliseconds at -40 C, so every bench that
+sleeps starts from the DC solution of its own deck with both headers off and
+the cells set to their data. VDDP is held at VSS, the bitlines sit near VSS,
+the registers lose their state and the output latches are cleared.
 
-On a dense sweep the peaks differ from a 1,000-point sweep of the same
-nominal cell by at most 0.002%, where the 33-point spline alone read the
-high peak at ss 5.71% high (``python3 benches/icrit.py --reference 1000``
-under the sign-off environment of the corner, on the array before its
-dummy cells were tied off).
+4 Electrical characteristics
+============================
 
-The critical time, the time for a pulse of twice the critical current to carry
-the cell across its separatrix, is 0.560 ns at tt on the 0.804 V rail of
-1.2 V (row ``critical_time_stretch``). It misses the 1 ns stretch goal.
+4.1 Runs and netlists
+---------------------
 
-4 Characteristics
-=================
+Every figure in this section and the following ones names the run that made
+it. The runs are listed in the following table.
 
-The figures below come from one CI run, ``.ci/run`` on a clean clone with an
-empty HOME, which ran ``signoff run`` on both configurations. The macro
-benches (rw, retention, sleep, wake, power) simulate the extracted array
-inside the schematic periphery, and the benches icrit, tcrit, column and
-sense simulate schematics only. No figure comes from the model. Where a row
-runs at several corners, the worst value is given with its corner.
+.. list-table::
+   :header-rows: 1
 
-4.1 Access
-----------
+   * - Run
+     - What was run
+     - Code
+     - Sequencer pins
+   * - CI-A
+     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 46 minutes
+       26 seconds of wall time
+     - commit 3753f92, the code of db2c783
+     - driven by the testbench with the timing of the state table
+   * - CI-B
+     - the same, 44 minutes 51 seconds with equal figures, of which only the
+       wall time is used
+     - the code of CI-A, with only documents changed
+     - driven by the testbench
+   * - CI-S
+     - the first CI run with the sequencer's gate netlist inside the macro
+     - .. figure pending: CI-S commit and wall time
+     - driven by the sequencer from SLEEP and RST_N
+
+The netlist behind each bench is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Netlist
+   * - rw, retention, sleep, wake, power
+     - extracted array (capacitance only) inside the schematic periphery,
+       headers and clamp, and from CI-S the sequencer's gates, mapped by Yosys
+       to kit standard cells on VDDC
+   * - icrit, tcrit
+     - schematic array with every column's precharge, write driver and sense
+       amplifier on a VDDP held at VSS
+   * - column, sense
+     - schematic
+   * - model
+     - real-number model fed by block simulations at its own corner
+
+Sign-off's own table marks every row of ``signoff/tyrsleepram.toml`` as
+measured on the schematic, because each bench holds blocks that have no
+layout. Its notes list every block but the array as simulated without
+extraction in the macro benches.
+
+4.2 Access and active current
+-----------------------------
 
 The access figures are given in the following table, at 1.08 V unless noted.
+Where a row runs at several corners, the worst value is given with its
+corner. The rows of the column and sense benches do not contain the sequencer
+and stay as CI-A made them.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Result
+     - CI-A
      - Corner
      - Netlist
+     - CI-S
    * - ``checkerboard``, wrong bits of a checkerboard and its inverse
      - 0
      - 0 at every corner
      - all
      - extracted array
+     - .. figure pending: checkerboard
    * - ``read_access``, clock edge to last correct Q
      - at most 6 ns
      - 3.61 ns
      - ss, -40 C
      - extracted array
+     - .. figure pending: read_access
    * - ``read_access_hot``, the same at 105 C
      - at most 6 ns
      - 4.03 ns
      - ss, 105 C
      - extracted array
+     - .. figure pending: read_access_hot
    * - ``unselected_wordline``, highest unselected wordline
      - at most 10% of VDD
      - 4.58%
      - ff
      - extracted array
+     - .. figure pending: unselected_wordline
    * - ``sense_split``, smallest bitline split at SAE
      - at least 90 mV
      - 999 mV
      - ss
      - extracted array
-   * - ``sense_offset``, sigma of 30 samples
-     - at most 10 mV
-     - 5.56 mV
-     - ss
-     - schematic
-   * - ``column_errors``, one column under mismatch, 4 samples
-     - 0
-     - 0 on every sample
-     - all
-     - schematic
-   * - ``column_split``, split at SAE less that sample's offset
-     - at least 30 mV
-     - 1011.8 mV
-     - fs
-     - schematic
+     - .. figure pending: sense_split
    * - ``active_current``, 50 MHz, 1.2 V
      - at most 150 uA
      - 92.0 uA
      - tt
      - extracted array
+     - .. figure pending: active_current
    * - ``active_reads``, wrong bits on the reads of that run
      - 0
      - 0
      - tt
      - extracted array
+     - .. figure pending: active_reads
+   * - ``sense_offset``, sigma of 30 samples
+     - at most 10 mV
+     - 5.56 mV
+     - ss
+     - schematic
+     - no sequencer
+   * - ``column_errors``, one column under mismatch, 4 samples
+     - 0
+     - 0 on every sample
+     - all
+     - schematic
+     - no sequencer
+   * - ``column_split``, split at SAE less that sample's offset
+     - at least 30 mV
+     - 1011.8 mV
+     - fs
+     - schematic
+     - no sequencer
 
 The unselected wordlines rise to 4.2 to 4.6% of VDD on the extracted array,
-against 1.1 to 1.6% with the estimated wire loads, because each wordline now
+against 1.1 to 1.6% with the estimated wire loads, because each wordline
 couples to its neighbours. The column bench fires SAE after the low bitline
 has fully discharged, so its split is close to the full swing on every sample.
+The active current includes the VDDC current.
 
-4.2 Sleep and wake
+4.3 Sleep and wake
 ------------------
 
 The sleep and wake figures are given in the following table. The sleep
-current includes the output isolation gates, which sit on VDD.
+current is the VDD current and includes the output isolation gates. The
+sequencer on VDDC is excluded, as the specification requires.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Result
+     - CI-A
      - Corner
-     - Netlist
+     - CI-S
    * - ``function_tt``, ``function``, wrong bits after sleep and wake
      - 0
      - 0 at every corner
      - all
-     - extracted array
+     - .. figure pending: function_tt, function
    * - ``sleep_current``, 1.32 V, 105 C
      - at most 1.5 uA
      - 0.802 uA
      - ff
-     - extracted array
-   * - ``sleep_rail``, VDDA in sleep
+     - .. figure pending: sleep_current
+   * - ``sleep_current_clocked``, the same with CLK running
+     - at most 1.5 uA
+     - not run
+     - ff
+     - .. figure pending: sleep_current_clocked
+   * - VDDC current in sleep, CLK held (``sleep`` bench,
+       ``vddc_current_ua``)
      - none
-     - 0.637 (fs) to 0.805 V (tt)
-     - all
-     - extracted array
+     - nothing on VDDC
+     - ff
+     - .. figure pending: sleep vddc_current_ua at ff
    * - ``wake_time``, wake request to first correct read
      - at most 100 ns
      - 72.7 ns
      - ss
-     - extracted array
+     - .. figure pending: wake_time
    * - ``output_cleared``, highest Q from READY to the first read
      - at most 10% of VDD
      - 0.003%
      - ff
-     - extracted array
+     - .. figure pending: output_cleared
    * - ``wake_rail_held``, VDDA at the request against the start
      - at most 10 mV
      - 0.014 mV
      - tt
-     - extracted array
+     - .. figure pending: wake_rail_held
    * - ``wake_rail_ready``, VDDA where READY rises
      - at least 95% of VDD
      - 99.98%
      - ss
-     - extracted array
+     - .. figure pending: wake_rail_ready
    * - ``wake_rail_recovery``, VDDA 20 ns after HDRA turns on
      - at least 95% of VDD
      - 100.0%
      - ss
-     - extracted array
+     - .. figure pending: wake_rail_recovery
    * - ``rail_drop_retention``, VDD less VDDA at the wake request
      - at least 0.3 V
      - 0.395 V
      - tt
-     - extracted array
+     - .. figure pending: rail_drop_retention
    * - ``rail_drop_wake``, the same in the wake bench
      - at least 0.3 V
      - 0.395 V
      - tt
-     - extracted array
-   * - ``retention_drop``, VDD less the rail of the nominal cell
-     - at least 0.3 V
-     - 0.396 V
-     - tt
-     - schematic
-   * - ``critical_current``, worst of 100 samples, 1.08 V
-     - at least 50 nA
-     - 628 nA
-     - ss
-     - schematic
+     - .. figure pending: rail_drop_wake
 
-Every sleeping bench starts with SLP_A, SLP_P and ISO at VDD. Without the
-sequencer the wake count is the bench's own, two edges, so a header at a
-tenth of its width still restores VDDA before READY rises. The row
+Every figure in this table comes from the extracted array. The wake request
+is the falling edge of SLEEP, 1 ns after a falling CLK edge. In CI-A the
+testbench counted the same two wake edges as the sequencer, so a header at a
+tenth of its width still restored VDDA before READY rose. The row
 ``wake_rail_recovery`` holds HDRA to its own sizing rule, and the planted
 narrow header fails it at 88.8%.
 
-The critical current over the 100 fixed mismatch samples is given per corner
-in the following table, at 1.08 V. The rail moves with the mismatch of the
-clamp and of every cell of the array.
+The wake sequence at ss is shown in the following figure, which
+``python3 doc/plot_datasheet.py RUN --only wake`` draws from the waveforms
+that the wake run writes to ``wake_waves.txt`` in its folder.
+
+.. figure pending: wake_sequence.png from the wake run at ss in CI-S
+
+4.4 Retention rail at every corner
+----------------------------------
+
+The retention rail V_ret at each corner's own supply and temperature is given
+in the following table, from CI-A. The sleep bench holds the extracted array,
+and the icrit bench holds the schematic array with its nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_ret, sleep bench (V)
+     - V_ret, icrit bench (V)
+     - VDD less V_ret, ``retention_drop`` (V)
+     - Critical current, nominal cell (nA)
+   * - tt, 1.20 V, 27 C
+     - 0.805
+     - 0.804
+     - 0.396
+     - 2810
+   * - ss, 1.08 V, -40 C
+     - 0.667
+     - 0.663
+     - 0.417
+     - 800
+   * - ff, 1.32 V, 105 C
+     - 0.779
+     - 0.779
+     - 0.541
+     - 3044
+   * - sf, 1.08 V, -40 C
+     - 0.654
+     - 0.648
+     - 0.432
+     - 1611
+   * - fs, 1.08 V, 105 C
+     - 0.637
+     - 0.637
+     - 0.443
+     - 918
+
+.. figure pending: sleep_rail at every corner in CI-S
+
+The sleep bench's rail (row ``sleep_rail``) is shown over the corners in the
+following figure, made by ``python3 doc/plot_datasheet.py RUN --only vret``
+from the ``spec/values.csv`` of CI-A.
+
+.. image:: vret_corners.png
+   :alt: retention rail in sleep at the five corners
+
+On the schematic array both benches agree within 0.16 mV at every corner
+(``signoff sim signoff/tyrsleepram.toml sleep --corner C --schematic`` with
+the decks built by ``make netlists ARRAY=schematic``: tt 0.8040, ss 0.6631, ff
+0.7790, sf 0.6483, fs 0.6370 V). The extracted array sits 4.0 mV higher at ss
+and 5.6 mV higher at sf, both at -40 C, and within 1 mV at the other corners,
+which gives the cells more margin than the icrit bench shows.
+
+4.5 Critical current and critical time
+--------------------------------------
+
+The critical current is the smaller N-curve peak of one cell on the rail that
+the clamp sets for a sleeping array at the same corner. The icrit bench holds
+the whole array netlist, dummy rows included, with every column loaded as the
+sleeping macro loads it. Each peak found on a 33-point sweep is measured again
+on a dense 13-point sweep around it before Newton iteration on the spline's
+slope. On the nominal cell the dense peaks differ from a 1,000-point sweep by
+at most 0.002%, where the 33-point spline alone read the high peak at ss 5.71%
+high (``python3 benches/icrit.py --reference 1000`` under the sign-off
+environment of the corner, on the array before its dummy cells were tied off).
+
+The critical current over the 100 fixed-seed mismatch samples of each corner
+is given in the following table, at 1.08 V, from CI-A on the schematic. The
+rail moves with the mismatch of the clamp and of every cell of the array. The
+limit is at least 50 nA on every sample.
 
 .. list-table::
    :header-rows: 1
@@ -343,39 +528,68 @@ clamp and of every cell of the array.
      - Rail over the samples (V)
      - Smallest (nA)
      - Mean (nA)
+     - Sigma (nA)
      - Largest (nA)
    * - tt
      - 0.693 to 0.717
      - 1474
      - 1687
+     - 97
      - 2053
    * - ss
      - 0.655 to 0.673
      - 628
      - 804
+     - 72
      - 1077
    * - ff
      - 0.570 to 0.594
      - 1101
      - 1251
+     - 71
      - 1522
    * - sf
      - 0.639 to 0.659
      - 1096
      - 1606
+     - 113
      - 2001
    * - fs
      - 0.619 to 0.644
      - 754
      - 876
+     - 60
      - 1101
 
-4.3 Planted faults
+The smallest sample, 628 nA at ss (sample 68), is 12.6 times the limit and
+lies 2.4 sigmas below its corner's mean. The samples are shown in the
+following figure, made by ``python3 doc/plot_datasheet.py RUN --only icrit``
+from the ``spec/values.csv`` of CI-A.
+
+.. image:: icrit_distribution.png
+   :alt: critical current of 100 mismatch samples at each corner with the 50 nA limit
+
+The N-curves of the nominal cell at each corner's own supply are shown in the
+following figure. It was made by ``python3 doc/plot_ncurve.py doc/ncurve.png
+CORNER=FOLDER ...`` from the ``ncurve.txt`` and ``command.log`` that each
+nominal icrit run of CI-A left in its folder.
+
+.. image:: ncurve.png
+   :alt: N-curves of the nominal cell on the retention rail at the five corners
+
+The critical time is the time for a pulse of twice the critical current to
+carry the cell across its separatrix. It is 0.560 ns at tt, on the 0.804 V
+rail of 1.2 V (row ``critical_time_stretch``, CI-A, schematic), and misses the
+1 ns stretch goal. The tcrit bench runs the nominal cell alone, so the
+critical time has no mismatch distribution.
+
+4.6 Planted faults
 ------------------
 
-Three planted faults, each a deliberate test patch in ``tests/faults/``, are
-run by ``signoff run`` in copies of the project. They are listed in the
-following table with the figure that caught each and its run time.
+Each planted fault is a deliberate test patch in ``tests/faults/``, which
+``signoff run`` applies to a copy of the project. The faults are listed in the
+following table with the row that caught each, the figure under the fault and
+the run time.
 
 .. list-table::
    :header-rows: 1
@@ -386,22 +600,330 @@ following table with the figure that caught each and its run time.
      - Run time
    * - One clamp diode shorted (``clamp_diode_shorted.patch``)
      - ``retention_drop``
-     - 0.215 V at tt, all five corners under 0.3 V
+     - 0.215 V at tt, all five corners under 0.3 V (CI-A)
      - 17 s
+   * - The same patch on the model bench (``clamp_diode_shorted_model``)
+     - ``model_rail_drop``
+     - .. figure pending: clamp_diode_shorted_model
+     - .. figure pending: clamp_diode_shorted_model run time
    * - HDRA at a tenth of its width (``header_array_narrow.patch``)
      - ``wake_rail_recovery``
-     - 88.8% at ss
+     - 88.8% at ss (CI-A)
      - 238 s
    * - One bitline contact left out of the cell
        (``array_bitline_contact.patch``)
      - LVS of ``signoff/array.toml``
-     - BLB0 to BLB15 each lack 16 access devices
+     - BLB0 to BLB15 each lack 16 access devices (CI-A)
      - 5 s
+   * - ISO released one edge before the wake count ends
+       (``seq_iso_early.patch``)
+     - ``sequencer_bench``
+     - .. figure pending: sequencer_iso_early
+     - .. figure pending: sequencer_iso_early run time
 
-5 Corners and crossings
+5 Real-number model
+===================
+
+The model ``rtl/tyrsleepram_model.sv`` is the macro's view for chip
+simulation. It contains the sequencer's own RTL and carries VDDA and VDDP as
+reals. In sleep VDDA relaxes towards V_ret, and on wake each rail recovers
+with its own time constant. Every word is lost once VDDA falls below the hold
+voltage, and a read on a rail short of 95% of VDD returns unknown bits.
+
+The model bench (``benches/model.py``) feeds the model from three block
+simulations at its own corner: the sleeping array on its clamp (V_ret), the
+core with its headers turned on from sleep equilibrium (the recovery time
+constants and the sleep current) and one macro transient (wake, access time
+and active current). The model then runs in Icarus on the wake timing of the
+macro run. The parameters that CI-S gives the model are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_ret (V)
+     - VDDA time constant (ns)
+     - VDDP time constant (ns)
+     - Access (ns)
+     - Sleep current (uA)
+     - Active current (uA)
+   * - tt
+     - .. figure pending: model vret_v at tt
+     - .. figure pending: model tau_a_ns at tt
+     - .. figure pending: model tau_p_ns at tt
+     - .. figure pending: model access_ns at tt
+     - .. figure pending: model sleep_ua at tt
+     - .. figure pending: model active_ua at tt
+   * - ss
+     - .. figure pending: model vret_v at ss
+     - .. figure pending: model tau_a_ns at ss
+     - .. figure pending: model tau_p_ns at ss
+     - .. figure pending: model access_ns at ss
+     - .. figure pending: model sleep_ua at ss
+     - .. figure pending: model active_ua at ss
+   * - ff
+     - .. figure pending: model vret_v at ff
+     - .. figure pending: model tau_a_ns at ff
+     - .. figure pending: model tau_p_ns at ff
+     - .. figure pending: model access_ns at ff
+     - .. figure pending: model sleep_ua at ff
+     - .. figure pending: model active_ua at ff
+   * - sf
+     - .. figure pending: model vret_v at sf
+     - .. figure pending: model tau_a_ns at sf
+     - .. figure pending: model tau_p_ns at sf
+     - .. figure pending: model access_ns at sf
+     - .. figure pending: model sleep_ua at sf
+     - .. figure pending: model active_ua at sf
+   * - fs
+     - .. figure pending: model vret_v at fs
+     - .. figure pending: model tau_a_ns at fs
+     - .. figure pending: model tau_p_ns at fs
+     - .. figure pending: model access_ns at fs
+     - .. figure pending: model sleep_ua at fs
+     - .. figure pending: model active_ua at fs
+
+The model is compared with the transistors on wake time. The comparison is
+given in the following table. The limit of ``model_wake_agreement`` is 20% at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model wake (ns)
+     - Transistor wake (ns)
+     - ``model_wake_agreement`` (%)
+   * - tt
+     - .. figure pending: model_wake_ns at tt
+     - .. figure pending: wake_ns at tt
+     - .. figure pending: model_wake_agreement at tt
+   * - ss
+     - .. figure pending: model_wake_ns at ss
+     - .. figure pending: wake_ns at ss
+     - .. figure pending: model_wake_agreement at ss
+   * - ff
+     - .. figure pending: model_wake_ns at ff
+     - .. figure pending: wake_ns at ff
+     - .. figure pending: model_wake_agreement at ff
+   * - sf
+     - .. figure pending: model_wake_ns at sf
+     - .. figure pending: wake_ns at sf
+     - .. figure pending: model_wake_agreement at sf
+   * - fs
+     - .. figure pending: model_wake_ns at fs
+     - .. figure pending: wake_ns at fs
+     - .. figure pending: model_wake_agreement at fs
+
+The model's own rail is held to a drop of at least 0.3 V below VDD at tt by
+the row ``model_rail_drop``, which the shorted-clamp fault must fail.
+
+.. figure pending: model_rail_drop
+
+6 Sequencer
+===========
+
+The sequencer ``rtl/tyrsleep_seq.sv`` goes through the kit's stock OpenROAD
+flow on sg13g2_stdcell by one script (``flow/seq_flow.py``). The die is
+120 um by 120 um with a core of 70 um by 70 um at a placement density of 0.5,
+because the stock power grid needs a core over 54 um wide, far more than the
+logic takes. Timing is taken at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with a 5% derate. The same RTL is mapped by Yosys to
+kit standard cells, which every macro deck simulates on VDDC. The results of
+CI-S are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - CI-S
+   * - ``sequencer_bench``, failed checks of the self-checking bench around
+       the model
+     - 0
+     - .. figure pending: sequencer_bench
+   * - ``sequencer_reset``, outputs unknown after reset in Icarus
+     - 0
+     - .. figure pending: sequencer_reset
+   * - ``sequencer_route``, violations after detailed routing
+     - 0
+     - .. figure pending: sequencer_route
+   * - ``sequencer_slack_slow``, worst setup or hold slack, slow corner
+     - at least 0 ns
+     - .. figure pending: sequencer_slack_slow
+   * - ``sequencer_slack_fast``, worst setup or hold slack, fast corner
+     - at least 0 ns
+     - .. figure pending: sequencer_slack_fast
+
+7 Layout and area
+=================
+
+7.1 Array
+---------
+
+The array is drawn by ``layout/bitcell.tcl`` and ``layout/array.tcl``, which
+Magic runs with the kit's technology (``make layout``). The cell is 4.40 um by
+1.28 um (5.63 um2). Its two halves are mirror images in devices and wells, and
+the cross-coupling crosses on Metal1 for Q and on Metal2 for QB. Cells are
+tiled 16 by 16, mirrored so that neighbours share contacts, wells and rails,
+with bitlines on Metal2, wordlines on Metal3 and a substrate and well tie in
+every cell.
+
+A ring of 68 dummy cells gives every edge cell the neighbours of an inner one.
+The dummies are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummies
+     - Cells
+     - Connections
+   * - Rows, top and bottom
+     - 32
+     - ``bitcell_dummy`` with Q tied to VSS and WL, BL and BLB on VSS, on VDDA
+       because they share the n-well of the edge rows
+   * - Columns, left and right
+     - 32
+     - ``bitcell`` on its own n-well, bitlines and supply on VSS, access
+       gates on the row's wordline
+   * - Corners
+     - 4
+     - ``bitcell`` with every port on VSS
+
+With Q tied to VSS, a dummy-row cell has one operating point at any rail and
+leaks like a stored cell. The 32 dummy-row cells add about 12% to the array
+leakage in sleep.
+
+The layout is shown in the following figure, made by
+``python3 doc/plot_layout.py`` from the GDS that ``make layout`` writes.
+
+.. image:: array_layout.png
+   :alt: layout of the 16 by 16 array with its dummy ring
+
+The array passes the kit's DRC deck with no error and matches
+``spice/array.sp`` in LVS (1944 devices and 50 ports), both in ``signoff run
+signoff/array.toml`` of CI-A. Two of the kit's rules are also measured by the
+project's own script ``layout/rules.py`` (``make rules``). The margins are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Limit
+     - Margin (um)
+   * - LU.b, N+ area outside a well to the nearest substrate tie
+     - at most 20 um
+     - 18.739
+   * - Space beside wide lines (Metal1 over 0.3 um, Metal2 to Metal5 over
+       0.39 um, TopMetal2 over 5 um)
+     - 0.22, 0.24, 0.6 and 5 um by width and run
+     - 0.480
+
+The worst N+ point lies 1.26 um from a tie, because every cell carries one.
+The tightest wide-line space is on Metal1 at the array's edge. The extracted
+bitline, one column with its 16 access devices, is 7.50 fF at ss (row
+``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-A), a third of
+what the read-access budget allows.
+
+7.2 Area
+--------
+
+Only the array is drawn. The area of each part is given in the following
+table, each marked drawn or estimated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Per bit (um2)
+     - Source
+   * - Bitcell, 4.40 um by 1.28 um
+     - 5.63
+     - 5.63
+     - drawn
+   * - Array with its dummy ring and edge rails (``array.area_um2``)
+     - 2120.4
+     - 8.28
+     - drawn, ``signoff/array.toml`` in CI-A
+   * - Periphery, headers and clamp, cell area before routing
+     - 3448
+     - 13.5
+     - estimated, see below
+   * - Macro without the sequencer, before routing
+     - 5568
+     - 21.8
+     - estimated
+   * - Sequencer
+     - .. figure pending: sequencer cell area from seq_flow
+     -
+     - placed in the flow, CI-S
+
+The periphery estimate is the sum of three parts, given in the following
+table. The kit's standard cells (control, decoder and output isolation) count
+at their LEF size. The devices of the project's own leaf cells count at
+1.81 um2 each, the area per device of the kit's sg13g2_nand2_1. The headers,
+the clamp and the 50 um by 4 um VDDP decoupling device count finger by finger
+at L plus 0.38 um (a 0.16 um contact and 0.11 um to the gate on each side) by
+W over the finger count plus 0.36 um (the gate end caps), with a 1 um border
+for well and tie. No routing is included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Count
+     - Area (um2)
+   * - Kit standard cells
+     - 61 cells
+     - 483
+   * - Devices of the own leaf cells (22 input registers, the precharge,
+       write driver, sense amplifier and output latch of 16 columns, 16 row
+       gates, the wordline drivers and clamps, the delay chain and the header
+       buffers)
+     - 1237 devices
+     - 2244
+   * - HDRP, VDDP decoupling, HDRA and the two clamp diodes
+     - 5 devices
+     - 721
+   * - Total
+     -
+     - 3448
+
+The area of the drawn array and a comparison with the kit's own SRAM macro
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Area (um2)
+     - Per bit (um2)
+     - Source
+   * - Project array with dummy ring
+     - 2120.4
+     - 8.28
+     - drawn
+   * - Kit macro RM_IHPSG13_1P_256x16_c2_bm_bist, 236.8 um by 118.78 um
+     - 28127
+     - 6.87
+     - kit LEF, periphery included
+   * - Bitcell block of the same kit macro, 5.92 um by 18.92 um for 32 bits
+     - 112.0
+     - 3.50
+     - kit GDS
+
+The project's cell is 1.6 times the kit's own cell. It carries a substrate and
+well tie in every cell, which sets its width, and it was not compacted. With
+only 256 bits the periphery is larger than the array, because every column
+has its own sense amplifier, write driver and output latch.
+
+8 Corners and crossings
 =======================
 
-The rows of ``signoff/tyrsleepram.toml`` run at five corners, given in the
+The rows of ``signoff/tyrsleepram.toml`` run at the five corners given in the
 following table. The wiring corners (res, cap and hbt) follow the process on
 ss and ff and are typical on sf and fs.
 
@@ -442,15 +964,14 @@ ss and ff and are typical on sf and fs.
 Each block's shortest bench was also run once, outside CI, at the crossings
 of the specification's ranges that these corners leave out. The crossings are
 named in ``crossings/crossings.toml``, and ``make crossings`` runs them. The
-results are given in the following table: the critical current and rail drop
-of one nominal cell (icrit), the column bench with 4 fixed-seed samples
-(errors and least margin of the split at SAE over that sample's own offset),
-the sigma of the sense amplifier offset over 30 samples, and the wake time.
-The column and sense figures were made by ``make crossings
-CROSSING_BENCHES="column sense"`` and the icrit and wake figures by
-``make crossings CROSSING_BENCHES="icrit wake"``, with the array extracted in
-the wake runs. Every row is met at every crossing, so no case was added to
-CI.
+column and sense figures were made by ``make crossings
+CROSSING_BENCHES="column sense"`` and the icrit and wake figures by ``make
+crossings CROSSING_BENCHES="icrit wake"``, with the extracted array in the
+wake runs and the sequencer pins driven by the testbench. The results are
+given in the following table. The critical current and rail drop are those of
+the nominal cell at the crossing's own supply, the column figures come from 4
+fixed-seed samples (errors, and the least margin of the split at SAE over that
+sample's own offset), and the offset sigma comes from 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -520,120 +1041,20 @@ CI.
      - 5.27
      - 71.1
 
-The critical current here is that of the nominal cell at the crossing's own
-supply. The smallest rail drop, 0.367 V at fs and -40 C, is the closest any
-crossing comes to a row's limit (0.3 V).
+Every row is met at every crossing, so no case was added to CI. The smallest
+rail drop, 0.367 V at fs and -40 C, is the closest any crossing comes to a
+row's limit (0.3 V).
 
-6 Layout and area
+9 Simulation time
 =================
 
-The array is drawn by ``layout/bitcell.tcl`` and ``layout/array.tcl``, which
-Magic runs with the kit's technology (``make layout``). The cell is
-4.40 um by 1.28 um (5.63 um2). Its two halves are mirror images in devices and
-wells, and the cross-coupling crosses on Metal1 for Q and on Metal2 for QB.
-Cells are tiled 16 by 16, mirrored so that neighbours share contacts, wells
-and rails, with bitlines on Metal2, wordlines on Metal3 and a substrate and
-well tie in every cell.
-
-A ring of 68 dummy cells gives every edge cell the neighbours of an inner
-one. The dummies are listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Dummies
-     - Cells
-     - Connections
-   * - Rows, top and bottom
-     - 32
-     - ``bitcell_dummy``: Q tied to VSS, WL, BL and BLB on VSS, on VDDA
-       because they share the n-well of the edge rows
-   * - Columns, left and right
-     - 32
-     - ``bitcell`` on its own n-well, bitlines and supply on VSS, access
-       gates on the row's wordline
-   * - Corners
-     - 4
-     - ``bitcell`` with every port on VSS
-
-With Q tied to VSS, a dummy-row cell has one operating point at any rail and
-leaks like a stored cell. An earlier drawing without that tie let the
-sleeping operating point leave the dummy rows in a state that loaded the rail
-(design failure 10). The 32 dummy-row cells add about 12% to the array
-leakage in sleep.
-
-The layout is shown in the following figure, made by
-``python3 doc/plot_layout.py`` from the GDS that ``make layout`` writes.
-
-.. image:: array_layout.png
-   :alt: layout of the 16 by 16 array with its dummy ring
-
-The array passes the kit's DRC deck with no error and matches
-``spice/array.sp`` in LVS, both in ``signoff run signoff/array.toml``.
-Two of the kit's rules are also measured by the project's own script
-``layout/rules.py`` (``make rules``), each as a margin in um.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Rule
-     - Limit
-     - Margin (um)
-   * - LU.b, N+ area outside a well to the nearest substrate tie
-     - at most 20 um
-     - 18.739
-   * - Space beside wide lines (Metal1 over 0.3 um, Metal2 to Metal5 over
-       0.39 um, TopMetal2 over 5 um)
-     - 0.22, 0.24, 0.6 and 5 um by width and run
-     - 0.480
-
-The worst N+ point lies 1.26 um from a tie, because every cell carries one.
-The tightest wide-line space is on Metal1 at the array's edge.
-
-The area of the drawn array and a comparison with the kit's own SRAM macro
-are given in the following table. The periphery is not drawn, so no macro
-area is given.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Area
-     - Per bit
-     - Source
-   * - Bitcell, 4.40 um by 1.28 um
-     - 5.63 um2
-     - 5.63 um2
-     - drawn
-   * - Array with its dummy ring and edge rails (``array.area_um2``)
-     - 2120.4 um2
-     - 8.28 um2
-     - drawn, ``signoff run signoff/array.toml``
-   * - Kit macro RM_IHPSG13_1P_256x16_c2_bm_bist, 236.8 um by 118.78 um
-     - 28127 um2
-     - 6.87 um2
-     - kit LEF, periphery included
-   * - Bitcell block of the same kit macro, 5.92 um by 18.92 um for 32 bits
-     - 112.0 um2
-     - 3.50 um2
-     - kit GDS
-
-The project's cell is 1.6 times the kit's own cell. It carries a substrate
-and well tie in every cell, which sets its width, and it was not compacted.
-Its extracted bitline, one column with its 16 access devices, is 7.50 fF at
-ss (row ``bitline_load`` of ``signoff/array.toml``, at most 25 fF), a third of
-what the read-access budget allows.
-
-7 Simulation time
-=================
-
-The following table gives the time of each bench of
-``signoff/tyrsleepram.toml`` in the CI run, summed over its runs. Every run
-is one single-threaded ngspice process, so the times are taken from the
-start and end times of each run's files and stand for CPU time. The whole CI
-run took 46 minutes 26 seconds of wall time and 329 CPU-minutes on 8 cores.
-The two configurations run side by side, and ``signoff/array.toml`` (DRC,
-LVS, extraction, its bitline row and its fault) took 0.9 minutes.
+The time of each bench of ``signoff/tyrsleepram.toml`` in CI-A, summed over
+its runs, is given in the following table. Every run is one single-threaded
+ngspice process, so the times are taken from the start and end times of each
+run's files and stand for CPU time. CI-A took 46 minutes 26 seconds of wall
+time and 329 CPU-minutes on 8 cores. The two configurations run side by side,
+and ``signoff/array.toml`` (DRC, LVS, extraction, its bitline row and its
+fault) took 0.9 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -687,43 +1108,53 @@ LVS, extraction, its bitline row and its fault) took 0.9 minutes.
      - 337.1
      -
 
-The run misses the 45-minute aim by a minute and a half. A later run of the
-same code on the final commit, after only the documents had changed, took
-44 minutes 51 seconds with equal figures, so the wall time sits at the aim
-and moves with the order in which the long runs start. The extracted array
-made the longest rw run about 30% longer than on the estimated wire loads
-(23.4 against 17.9 minutes), and the 100 ps step limit that the macro decks
-need (design failure 11) sets most of their cost. Six rw runs of up to 23
-minutes and five retention runs of 15 minutes leave three cores waiting for a
-second long run. The critical-current bench costs about 10 s a run with the
-bitline periphery and the dense sweeps, against 6 s before. The sleep runs,
-at a 10 ns step with CLK held, take 0.6 minutes each against 6 before.
+CI-B, on the same code, took 44 minutes 51 seconds, so the wall time moves
+with the order in which the long runs start. The extracted array made the
+longest rw run about 30% longer than on the estimated wire loads (23.4 against
+17.9 minutes), and the 100 ps step limit that the macro decks need sets most
+of their cost. Six rw runs of up to 23 minutes and five retention runs of 15
+minutes leave three cores waiting for a second long run. The sleep runs, at a
+10 ns step with CLK held, take 0.6 minutes each.
 
-8 Unmet and open items
-======================
+The sequencer's gates add about 300 to 450 devices to every macro run, and
+CI-S adds the model, sequencer and flow benches.
 
-The following items are not met or not built yet. Each stands in
-``signoff/pending`` with its reason.
+.. figure pending: CPU time per bench and wall time of CI-S
+
+10 Unmet and open items
+=======================
+
+The items that are not met, not built or not run are listed in the following
+table. Each item of ``signoff/pending`` stands there with its reason.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - Sleep and wake sequencer, its bench, reset test, flow and planted fault
-     - not built; the benches drive SLP_A, SLP_P, ISO and READY with the
-       timing of the state table
-   * - Real-number model and its agreement with the transistors on wake time
-     - not built; the clamp fault's second entry waits for the model's
-       rail-drop row
-   * - Sleep run with CLK running at ff
-     - waits for the sequencer and its clock buffer on VDDC
+   * - ``model_wake_agreement`` and ``model_rail_drop``
+     - waits for CI-S (Section 5)
+   * - Sequencer rows (bench, reset test, route, slack)
+     - waits for CI-S (Section 6)
+   * - Planted fault in the sequencer (``sequencer_iso_early``)
+     - waits for CI-S (Section 4.6)
+   * - ``sleep_current_clocked``, the sleep run with CLK running at ff
+     - waits for CI-S (Section 4.3)
    * - Stretch row on the sleep current, at most 0.5 uA at ff
-     - missed, 0.802 uA at ff, 1.32 V, 105 C
+     - missed, 0.802 uA at ff, 1.32 V, 105 C (CI-A)
    * - Stretch row on the critical time, above 1 ns at tt
-     - missed, 0.560 ns at tt
+     - missed, 0.560 ns at tt (CI-A)
+   * - Critical time under mismatch
+     - not run, because tcrit measures the nominal cell alone
+   * - Crossings with the sequencer in the macro
+     - not run, since the wake crossings of Section 8 had the sequencer pins
+       driven by the testbench
+   * - Periphery and sequencer layout
+     - not drawn, so the periphery area is an estimate and the macro has no
+       drawn outline
    * - CI time
-     - 46 minutes 26 seconds on 8 cores against the 45-minute aim (Section 7)
+     - 46 minutes 26 seconds in CI-A and 44 minutes 51 seconds in CI-B,
+       against the specification's aim of 30 minutes and the ceiling of
+       45 minutes in the TyrSleepRam architecture, Section 5.7
 
-The model, the sequencer and the periphery layout are not drawn or built, so
-no figure here comes from the model, and only the array comes from a layout.
+.. figure pending: signoff/pending after CI-S

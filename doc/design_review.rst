@@ -34,8 +34,10 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - A write accepted on the edge that samples SLEEP is cut off by ISO.
      - high
      - DRAIN state between ACTIVE and ISOLATE.
-     - ``retention`` puts its last write on the SLEEP edge. The sequencer
-       bench is not built yet (listed in ``signoff/pending``).
+     - ``retention`` puts its last write on the SLEEP edge, with the
+       sequencer's gates in the macro. The sequencer bench checks that an
+       access on the SLEEP sampling edge completes before ISO rises (row
+       ``sequencer_bench``).
    * - 3
      - Output latches power up at random, so Q is not 0 after wake.
      - medium
@@ -48,7 +50,11 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - Sequencer and its clock buffer sit on VDDC. The isolation gates first
        sat there too and moved to VDD after finding 10.
      - ``sleep`` prints ``current_ua`` (VDD) and ``vddc_current_ua``
-       apart. The run with CLK running at ff waits for the sequencer.
+       apart, and ``sleep_clock`` repeats the sleep at ff with CLK running
+       at 50 MHz. Alone at ff (``signoff sim signoff/tyrsleepram.toml
+       sleep_clock --corner ff``) VDD draws 0.803 uA and VDDC 9.81 uA, so
+       the sequencer's clock stays off the VDD figure. Project row
+       ``sleep_current_clocked`` holds the VDD figure to 1.5 uA.
    * - 5
      - Input latches open while the wordline is still up, so the next word's
        data and address reach the array.
@@ -90,7 +96,7 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - medium
      - Budget rescaled per simulated cycle, sleep holds with CLK held, long
        benches set ``minutes``.
-     - CPU time of every bench from the sign-off logs, in Section 5 of the
+     - CPU time of every bench from the sign-off logs, in Section 9 of the
        datasheet. The CI run took 40 minutes on 8 cores, 311 CPU minutes,
        with its longest run (rw at ss) at 18 minutes.
 
@@ -130,7 +136,8 @@ outcome.
      - Project rows ``sense_offset`` (sigma of 30 samples at most 10 mV at
        every corner) and ``sense_split`` (at least 90 mV, six sigmas of
        10 mV plus 30 mV, at every corner). The split is taken on nominal
-       devices; its mismatch run is listed in ``signoff/pending``.
+       devices there, and under mismatch by the column bench (rows
+       ``column_errors`` and ``column_split``).
    * - 3
      - The retention bench started its sleep with the cells set to the
        intended pattern, so a cell lost on entry into sleep read back
@@ -144,11 +151,12 @@ outcome.
      - A wake request one cycle after the SLEEP request waits for the
        sequencer to reach SLEEP, and the first read comes 114 to 124 ns
        after the request.
-     - not built yet
+     - medium
      - The sequencer goes from DRAIN back to ACTIVE, and from ISOLATE to
        WAKE, when SLEEP is sampled 0.
-     - The one-cycle SLEEP pulse in the sequencer bench, listed with the
-       sequencer in ``signoff/pending``.
+     - The sequencer bench (row ``sequencer_bench``) drives a one-cycle
+       SLEEP pulse in every state and holds the wake to 100 ns. In its run
+       alone the longest wake was 69 ns, and 29 ns for a pulse in ACTIVE.
 
 3 Review of the built macro and of the plan for the drawn array
 ===============================================================
@@ -157,7 +165,7 @@ The built macro was read at its first review, netlists and waveforms
 included, and the plan for the drawn array, sequencer and model was reviewed
 once more from the specification, the plan and the built macro. The findings
 are numbered on from the plan review and listed below with the run that covers
-each. Findings 18 and 22 are finished with the sequencer and the model.
+each.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +235,8 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - The macro decks are typed out by ``benches/gen_decks.py`` into
        ``build/benches`` and not committed, the sleep run limits its step to
        10 ns, and the array is simulated from its extraction.
-     - The CI run took 46 minutes 26 seconds, over the 45-minute aim
-       (datasheet Section 7). The extracted array made the macro runs longer, and the
+     - The CI run took 46 minutes 26 seconds, over the plan's 45-minute
+       ceiling and the specification's 30-minute aim (datasheet Section 9). The extracted array made the macro runs longer, and the
        step limit could not be dropped (design failure 11). Listed in
        ``signoff/pending``.
    * - 16
@@ -239,7 +247,7 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
        and sense amplifier on a VDDP held at VSS, and includes the array
        netlist itself (design failure 9).
      - With both on the schematic array, the bench's nominal rail lies within
-       0.16 mV of the sleep bench's at every corner (datasheet Section 3.3).
+       0.16 mV of the sleep bench's at every corner (datasheet Section 4.4).
        The extracted array's rail is 4.0 mV and 5.6 mV higher at ss and sf
        at -40 C.
    * - 17
@@ -253,12 +261,21 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
        in WAKE, so a sleeping bench with the sequencer's gates would keep
        both headers on.
      - high
-     - Every sleeping bench prints SLP_A, SLP_P and ISO at its start and
-       VDD less VDDA at the wake request. The sequencer's state is carried
-       into each sleep run once the sequencer exists.
+     - The sequencer's flops are named after their register bits in the
+       gate netlist, and every deck that starts asleep holds each flop's
+       low slave node by .ic: to the SLEEP code in the sleep and wake
+       decks, and to the state that the entry run ended with in the
+       retention bench. Decks that start awake pulse RST_N. Every sleeping
+       bench prints SLP_A, SLP_P and ISO at its start and VDD less VDDA at
+       the wake request.
      - Project rows ``rail_drop_retention`` and ``rail_drop_wake``, at
-       least 0.3 V at every corner: 0.395 V at least in the CI run. The run
-       without the flops' .ic lines waits for the sequencer.
+       least 0.3 V at every corner. With the sequencer's gates, retention
+       at tt reads 0.395 V and wake 0.395 to 0.541 V over the five
+       corners (runs alone with ``signoff sim``). The same decks with the
+       flop .ic lines removed (``tests/cases/no_sequencer_ic.patch`` on a
+       copy) start with SLP_A and SLP_P at 0 V and VDDA at VDD, and read
+       0.0012 V: retention at tt misses ``rail_drop_retention``, and the
+       wake run at tt finds no correct read and no header turn-on.
    * - 19
      - The extracted array is flat, so .ic lines that name cell nodes three
        levels down named missing nodes.
@@ -282,7 +299,7 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - The sleep run with CLK held limits its step to 10 ns, holds before a
        wake last 20 ns, and the configurations run side by side.
      - The sleep runs take 0.6 minutes each instead of 6. Each bench's CPU
-       time in the CI run is in Section 7 of the datasheet.
+       time in the CI run is in Section 9 of the datasheet.
    * - 21
      - The wake bench read once, at a fixed edge, so it could not print a
        failing wake time.
@@ -300,7 +317,8 @@ each. Findings 18 and 22 are finished with the sequencer and the model.
      - medium
      - The clamp-diode fault is aimed at ``retention_drop``, the narrow
        HDRA at the wake bench and the layout slip at the array's LVS. The
-       clamp fault's second entry, on the model bench, waits for the model.
+       clamp fault's second entry is aimed at ``model_rail_drop``, VDD
+       less the model's V_ret at tt.
      - In the CI run the shorted clamp diode fails ``retention_drop``
        (17 s), the narrow HDRA fails ``wake_rail_recovery`` with 88.8% at ss
        (238 s) and the missing bitline contact fails the array's LVS (5 s).

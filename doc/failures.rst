@@ -169,3 +169,30 @@ finished, but the margin code counted every singular-matrix warning as a
 failed run. The warning is no longer a failure, while a failed gmin or source
 stepping, a non-converged or aborted analysis and every error still are.
 Repeated alone, that sample gives 676 nA, and the next CI run passed all 500.
+
+13 Time step collapsed as VDDP came up behind the sequencer's gates
+===================================================================
+
+With the sequencer's gate netlist in the macro, the wake deck at tt stopped
+with "timestep too small" at 73.1 ns, while VDDP passed 0.95 V on its way up
+after HDRP turned on at the 70 ns edge. ngspice again named the bench clock
+buffer's node. The failure repeated in a standalone run of the same deck,
+and a copy that only stopped earlier (74 ns) went through, so the step
+sequence sat on an edge of convergence. A current tolerance of 100 pA
+(abstol 1e-10) on the decks that wake from sleep carried the wake deck at
+all five corners (``signoff sim signoff/tyrsleepram.toml wake -j 5``, 71.1
+to 72.7 ns), at 5.2 CPU-minutes for the standalone run at tt. A tighter
+reltol of 1e-4 also carried it past 73 ns, in a run stopped at 100 ns that
+took more than twice the CPU time of the failing one. The sleep decks keep
+the default abstol, because they read picoampere rail currents.
+
+14 A resynthesised sequencer used cells that the command benches did not list
+=============================================================================
+
+After a change of coding style in the sequencer's next-state logic, Yosys
+mapped it onto sg13g2_and4_1 and sg13g2_mux2_1 in place of five other cells.
+The plain decks still ran, but the retention bench, which includes only the
+cells listed for it, stopped with "unknown subckt". The cell lists follow
+the netlist's own list of cells, and a test (tests/test_sequencer_netlist.py)
+now fails when a cell of the sequencer's netlist is missing from the
+configuration or from a command bench that simulates the macro.

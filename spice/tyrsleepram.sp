@@ -2,11 +2,25 @@
 *  tyrsleepram.sp    macro with its output isolation
 * ============================================================================
 
-* SLP_A, SLP_P, ISO and READY are pins until the sequencer netlist is added.
 .subckt tyrsleepram VDD VDDC VSS CLK CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ SLP_A SLP_P ISO READY
++ SLEEP RST_N READY
+
+* ----------------------------------------------------------------------------
+*  Sequencer on VDDC
+* ----------------------------------------------------------------------------
+
+* The gate netlist comes from the RTL through Yosys (build/rtl/tyrsleep_seq.sp).
+Xseq_clk  CLK_SEQ CLK VDDC VSS sg13g2_buf_1
+Xseq      CLK_SEQ RST_N SLEEP SLP_A SLP_P SEQ_ISO READY VDDC VSS tyrsleep_seq
+
+* ISO drives 16 wordline clamps, 16 output latches and the isolation gates
+Xseq_iso  ISO SEQ_ISO VDDC VSS sg13g2_buf_4
+
+* ----------------------------------------------------------------------------
+*  Core
+* ----------------------------------------------------------------------------
 
 Xcore VDD VSS CLK CS READY WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -19,8 +33,7 @@ Xcore VDD VSS CLK CS READY WE A0 A1 A2 A3
 * ----------------------------------------------------------------------------
 
 * NAND2 then inverter, so a floating Q_CORE meets an off NMOS in series.
-* The gates sit on VDD, so their leakage counts in the sleep current; VDDC
-* is kept for the sequencer and its clock buffer.
+* The gates sit on VDD, so their leakage counts in the sleep current.
 Xiso_inv ISO_N ISO VDD VSS sg13g2_inv_1
 
 Xiso_nand0  QN0  Q_CORE0  ISO_N VDD VSS sg13g2_nand2_1

@@ -1,0 +1,125 @@
+// ============================================================================
+//  model_wake.sv    wake time of the macro model
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module model_wake #(
+    parameter int  N_WAKE      = 2,
+    // model parameters, as the model bench passes them
+    parameter real VDD         = 1.2,
+    parameter real V_RET       = 0.805,
+    parameter real V_HOLD      = 0.40,
+    parameter real TAU_A       = 2.0,
+    parameter real TAU_P       = 2.0,
+    parameter real TAU_SLEEP_A = 20000.0,
+    parameter real T_ACCESS    = 3.6,
+    parameter real I_SLEEP     = 0.8,
+    parameter real I_ACTIVE    = 92.0,
+    // stimulus, in ns from the start of the transistor run
+    parameter real PERIOD      = 20.0,
+    parameter real FIRST_EDGE  = 30.0,
+    parameter real REQUEST     = 61.0,
+    parameter real STOP        = 310.0,
+    parameter real SETTLE      = 0.3,
+    parameter real STROBE      = 1.0,
+    parameter int  FIRST_READ  = 5,
+    parameter int  READS       = 8,
+    parameter int  WORD        = 5
+);
+
+    logic        clk = 1'b0, rst_n = 1'b0, sleep = 1'b0, cs = 1'b0, we = 1'b0;
+    logic [3:0]  a = '0;
+    logic [15:0] d = '0;
+    logic [15:0] q;
+    logic        ready;
+
+    real start, q_changed, wake, vdda_ready, vddp_ready, vdda_request;
+    logic found = 1'b0;
+
+    tyrsleepram_model #(
+        .N_WAKE(N_WAKE), .VDD(VDD), .V_RET(V_RET), .V_HOLD(V_HOLD),
+        .TAU_A(TAU_A), .TAU_P(TAU_P), .TAU_SLEEP_A(TAU_SLEEP_A),
+        .T_ACCESS(T_ACCESS), .I_SLEEP(I_SLEEP), .I_ACTIVE(I_ACTIVE)
+    ) dut (.*);
+
+    function automatic logic [15:0] checkerboard(int word, bit inverse);
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+            checkerboard[bit_index] = ((word + bit_index) % 2 == 1) ^ inverse;
+    endfunction
+
+    task automatic cycle();
+        #(PERIOD / 2) clk = 1'b1;
+        #(PERIOD / 2) clk = 1'b0;
+    endtask
+
+    always @(q) q_changed = $realtime;
+
+    always @(posedge ready) begin
+        vdda_ready = dut.vdda;
+        vddp_ready = dut.vddp;
+    end
+
+    initial begin
+        // ---------------------------------------------------------------------
+        //  Power-up and the stored checkerboard
+        // ---------------------------------------------------------------------
+        #5 rst_n = 1'b1;
+        while (!ready) cycle();
+        for (int word = 0; word < 16; word++) begin
+            {cs, we, a, d} = {1'b1, 1'b1, 4'(word), checkerboard(word, 1'b0)};
+            cycle();
+        end
+        {cs, we} = 2'b00;
+
+        // ---------------------------------------------------------------------
+        //  Sleep equilibrium
+        // ---------------------------------------------------------------------
+        // The transistor run starts from the DC solution in sleep, so CLK is
+        // held here until VDDA sits within a millionth of its swing of V_RET.
+        sleep = 1'b1;
+        while (!dut.slp_a) cycle();
+        #(14.0 * TAU_SLEEP_A);
+
+        // ---------------------------------------------------------------------
+        //  Wake, on the transistor run's timing
+        // ---------------------------------------------------------------------
+        start = $realtime;
+        {cs, we, a, d} = {1'b1, 1'b1, 4'(WORD), checkerboard(WORD, 1'b1)};
+        fork
+            begin
+                #(REQUEST) sleep = 1'b0;
+                vdda_request = dut.vdda;
+            end
+            begin
+                #(FIRST_EDGE - PERIOD / 2);
+                for (int edge_index = 0; edge_index < FIRST_READ + READS; edge_index++) begin
+                    #(PERIOD / 2) clk = 1'b1;
+                    #(SETTLE);
+                    if (edge_index + 1 >= FIRST_READ) {cs, we, a} = {1'b1, 1'b0, 4'(WORD)};
+                    #(PERIOD / 2 - SETTLE) clk = 1'b0;
+                end
+            end
+            begin
+                // first read whose word is right at its strobe
+                for (int read = 0; read < READS; read++) begin
+                    real edge_time;
+                    edge_time = FIRST_EDGE + (FIRST_READ + read) * PERIOD;
+                    #(start + edge_time + PERIOD - STROBE - $realtime);
+                    if (!found && q === checkerboard(WORD, 1'b0)) begin
+                        found = 1'b1;
+                        wake = (q_changed > start + edge_time ? q_changed - start : edge_time) - REQUEST;
+                    end
+                end
+            end
+        join
+        if (!found) wake = STOP - REQUEST;
+
+        $display("model_wake_ns = %0.4f", wake);
+        $display("model_request_vdda_v = %0.6f", vdda_request);
+        $display("model_ready_vdda_v = %0.6f", vdda_ready);
+        $display("model_ready_vddp_v = %0.6f", vddp_ready);
+        $finish;
+    end
+
+endmodule

@@ -18,7 +18,7 @@ The periphery sits on its own gated rail and collapses in sleep.
  CLK, CS, WE ─► timing: PRE_N, WLEN, WDE, SAE                  │
  D[15:0] ─► 16 columns: precharge, write driver ─BL/BLB─ 16 x 16 6T array (VDDA)
             sense amplifier, output latch ─► Q_CORE ─► isolation (VDD) ─► Q[15:0]
- SLP_A, SLP_P, ISO, READY ─► from the bench until the sequencer is added
+ SLEEP, RST_N ─► sequencer (VDDC) ─► SLP_A, SLP_P, ISO, READY
 ```
 
 ## Status
@@ -26,12 +26,17 @@ The periphery sits on its own gated rail and collapses in sleep.
 The whole macro is built at transistor level from xschem leaf cells and
 hand-written SPICE above them. The 16 x 16 array is drawn in Magic Tcl with a
 ring of dummy cells, is clean in the kit's DRC and in LVS, and every macro
-bench simulates its extraction. Three planted faults (a shorted clamp diode,
-a narrow array header and a missing bitline contact) are caught in CI. The
-sleep and wake sequencer and the real-number model are not built yet. Until
-the sequencer exists, every bench drives SLP_A, SLP_P, ISO and READY itself,
-with the timing of the sequencer's state table. Everything not met or not
-built is listed in `signoff/pending`.
+bench simulates its extraction. The sleep and wake sequencer is written in
+SystemVerilog (`rtl/tyrsleep_seq.sv`), checked by a self-checking Icarus
+testbench and a reset test, and taken through the kit's stock OpenROAD flow
+by `flow/seq_flow.py`. Its Yosys gate netlist runs inside every macro bench,
+so the whole macro, logic included, is simulated in ngspice at every corner.
+A real-number model (`rtl/tyrsleepram_model.sv`) takes its parameters from
+block simulations at each corner and is compared with the transistors on
+wake-up time. Five planted faults (a shorted clamp diode, caught twice, a
+narrow array header, a missing bitline contact and an early ISO release in
+the sequencer) are caught in CI. Everything not met is listed in
+`signoff/pending`.
 
 ## Results
 
@@ -83,8 +88,9 @@ run outside CI, the layout and each bench's CPU time.
 
 ## Set-up
 
-The kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, xschem, Magic and the `signoff`
-command must be installed. The Python packages include `klayout`, which the
+The kit (`$PDK_ROOT/ihp-sg13g2`), ngspice, xschem, Magic, Yosys, Icarus
+Verilog, OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`) and the
+`signoff` command must be installed. The Python packages include `klayout`, which the
 rule script reads the array's GDS with. Then:
 
 ```
@@ -118,6 +124,8 @@ items that all stand in `signoff/pending`.
 | `cells/` | xschem leaf cells |
 | `spice/` | hand-written SPICE above the leaves, and the generated array |
 | `layout/` | Magic Tcl for the bitcell and the array, and the rule script |
+| `rtl/` | sequencer, real-number model, their testbenches, the gate netlist writer |
+| `flow/` | OpenROAD flow settings and script for the sequencer |
 | `benches/` | ngspice decks, the generator of the macro decks, command benches |
 | `dsm/` | critical current and critical time measurement |
 | `tests/` | pytest tests, their inputs in `cases/`, planted faults in `faults/` |
@@ -125,7 +133,8 @@ items that all stand in `signoff/pending`.
 | `crossings/` | configuration of the crossings run outside CI (`make crossings`) |
 | `doc/` | datasheet, design review, design failures and plot scripts |
 
-`make` builds the leaf netlists, the array's GDS and the macro decks (into
-`build/`). The decks name the cell nodes of the extracted array; for a run
+`make` builds the leaf netlists, the sequencer's gate netlist, the array's
+GDS and the macro decks (into `build/`). `make flow` runs the sequencer's
+flow alone and `make logic` its Icarus benches. The decks name the cell nodes of the extracted array; for a run
 with `--schematic`, remove `build/benches` and build them with
 `make netlists ARRAY=schematic`.
