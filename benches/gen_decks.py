@@ -128,14 +128,19 @@ def rail_currents():
     ]
 
 
+def asleep_probes(extracted):
+    """Saves and opening control lines shared by the decks that stay asleep."""
+    probe, probe_lines = cell_probe(extracted)
+    saves = ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "i(vvdd)", "i(vvddc)", probe]
+    return saves + s.SEQUENCER_PROBES, s.sequencer_start() + probe_lines
+
+
 def sleep_deck(extracted):
     timeline = s.Timeline(state="SLEEP")
     timeline.hold(SLEEP_TIME)
     middle, stop = SLEEP_TIME / 2, SLEEP_TIME
-    probe, probe_lines = cell_probe(extracted)
-    saves = ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "i(vvdd)", "i(vvddc)", probe]
-    saves += s.SEQUENCER_PROBES
-    control = s.sequencer_start() + probe_lines + [
+    saves, control = asleep_probes(extracted)
+    control += [
         f"meas tran vdda_mid find v(xmacro.xcore.vdda) at={middle:.4e}",
         f"meas tran vdda_end find v(xmacro.xcore.vdda) at={stop:.4e}",
         f"meas tran vddp_mid find v(xmacro.xcore.vddp) at={middle:.4e}",
@@ -181,10 +186,8 @@ def sleep_clock_deck(extracted):
     edges = [timeline.edge(s.IDLE) for _ in range(CLOCKED_EDGES)]
     stop = timeline.end()
     start = edges[2]
-    probe, probe_lines = cell_probe(extracted)
-    saves = ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)", "i(vvdd)", "i(vvddc)", probe]
-    saves += s.SEQUENCER_PROBES
-    control = s.sequencer_start() + probe_lines + [
+    saves, control = asleep_probes(extracted)
+    control += [
         f"meas tran ivdd avg i(vvdd) from={start:.4e} to={stop:.4e}",
         f"meas tran ivddc avg i(vvddc) from={start:.4e} to={stop:.4e}",
         f"meas tran vdda_end find v(xmacro.xcore.vdda) at={stop:.4e}",

@@ -210,7 +210,12 @@ edge. ISO rises one edge before the headers turn off and falls N_WAKE edges
 after they turn on, so no wordline can rise while VDDA or VDDP is low. A SLEEP
 request withdrawn in DRAIN or ISOLATE turns back without turning a header off,
 and a header is never off while ISO is 0. N_WAKE is sized from the slowest
-recovery of VDDA and VDDP over the corners (row ``wake_rail_ready``).
+recovery of VDDA and VDDP over the corners. In CI-S the slowest is VDDP at
+ss, with a time constant of 3.2 ns in the model bench's block simulation
+(VDDA is slowest at fs, with 2.7 ns), so it is within 5% of VDD about 10 ns
+after HDRP turns on. N_WAKE = 2 leaves the second cycle for a full precharge
+of the bitlines, and VDDA stands at 100.1% of VDD where READY rises at ss
+(row ``wake_rail_ready``, CI-S).
 
 3.3 Rails in sleep
 ------------------
@@ -250,7 +255,7 @@ it. The runs are listed in the following table.
      - driven by the testbench
    * - CI-S
      - the first CI run with the sequencer's gate netlist inside the macro
-     - .. figure pending: CI-S commit and wall time
+     - commit 8cd9060, 60 minutes 23 seconds of wall time, 421 CPU-minutes
      - driven by the sequencer from SLEEP and RST_N
 
 The netlist behind each bench is given in the following table.
@@ -299,43 +304,43 @@ and stay as CI-A made them.
      - 0 at every corner
      - all
      - extracted array
-     - .. figure pending: checkerboard
+     - 0 at every corner
    * - ``read_access``, clock edge to last correct Q
      - at most 6 ns
      - 3.61 ns
      - ss, -40 C
      - extracted array
-     - .. figure pending: read_access
+     - 3.630 ns
    * - ``read_access_hot``, the same at 105 C
      - at most 6 ns
      - 4.03 ns
      - ss, 105 C
      - extracted array
-     - .. figure pending: read_access_hot
+     - 4.056 ns
    * - ``unselected_wordline``, highest unselected wordline
      - at most 10% of VDD
      - 4.58%
      - ff
      - extracted array
-     - .. figure pending: unselected_wordline
+     - 4.648% (ff)
    * - ``sense_split``, smallest bitline split at SAE
      - at least 90 mV
      - 999 mV
      - ss
      - extracted array
-     - .. figure pending: sense_split
+     - 1000.0 mV (ss)
    * - ``active_current``, 50 MHz, 1.2 V
      - at most 150 uA
      - 92.0 uA
      - tt
      - extracted array
-     - .. figure pending: active_current
+     - 99.74 uA
    * - ``active_reads``, wrong bits on the reads of that run
      - 0
      - 0
      - tt
      - extracted array
-     - .. figure pending: active_reads
+     - 0
    * - ``sense_offset``, sigma of 30 samples
      - at most 10 mV
      - 5.56 mV
@@ -380,58 +385,58 @@ sequencer on VDDC is excluded, as the specification requires.
      - 0
      - 0 at every corner
      - all
-     - .. figure pending: function_tt, function
+     - 0 at every corner
    * - ``sleep_current``, 1.32 V, 105 C
      - at most 1.5 uA
      - 0.802 uA
      - ff
-     - .. figure pending: sleep_current
+     - 0.8023 uA
    * - ``sleep_current_clocked``, the same with CLK running
      - at most 1.5 uA
      - not run
      - ff
-     - .. figure pending: sleep_current_clocked
+     - 0.8026 uA, VDDC 9.81 uA
    * - VDDC current in sleep, CLK held (``sleep`` bench,
        ``vddc_current_ua``)
      - none
      - nothing on VDDC
      - ff
-     - .. figure pending: sleep vddc_current_ua at ff
+     - 0.537 uA
    * - ``wake_time``, wake request to first correct read
      - at most 100 ns
      - 72.7 ns
      - ss
-     - .. figure pending: wake_time
+     - 72.73 ns
    * - ``output_cleared``, highest Q from READY to the first read
      - at most 10% of VDD
      - 0.003%
      - ff
-     - .. figure pending: output_cleared
+     - 0.0046% (ff)
    * - ``wake_rail_held``, VDDA at the request against the start
      - at most 10 mV
      - 0.014 mV
      - tt
-     - .. figure pending: wake_rail_held
+     - 0.0137 mV (tt)
    * - ``wake_rail_ready``, VDDA where READY rises
      - at least 95% of VDD
      - 99.98%
      - ss
-     - .. figure pending: wake_rail_ready
+     - 100.1%
    * - ``wake_rail_recovery``, VDDA 20 ns after HDRA turns on
      - at least 95% of VDD
      - 100.0%
      - ss
-     - .. figure pending: wake_rail_recovery
+     - 100.1%
    * - ``rail_drop_retention``, VDD less VDDA at the wake request
      - at least 0.3 V
      - 0.395 V
      - tt
-     - .. figure pending: rail_drop_retention
+     - 0.3951 V (tt)
    * - ``rail_drop_wake``, the same in the wake bench
      - at least 0.3 V
      - 0.395 V
      - tt
-     - .. figure pending: rail_drop_wake
+     - 0.3951 V (tt)
 
 Every figure in this table comes from the extracted array. The wake request
 is the falling edge of SLEEP, 1 ns after a falling CLK edge. In CI-A the
@@ -444,7 +449,8 @@ The wake sequence at ss is shown in the following figure, which
 ``python3 doc/plot_datasheet.py RUN --only wake`` draws from the waveforms
 that the wake run writes to ``wake_waves.txt`` in its folder.
 
-.. figure pending: wake_sequence.png from the wake run at ss in CI-S
+.. image:: wake_sequence.png
+   :alt: SLEEP, VDDA, VDDP, READY and Q0 through a wake at ss
 
 4.4 Retention rail at every corner
 ----------------------------------
@@ -487,7 +493,7 @@ and the icrit bench holds the schematic array with its nominal devices.
      - 0.443
      - 918
 
-.. figure pending: sleep_rail at every corner in CI-S
+With the sequencer's gates in the macro, CI-S gives the same sleep rail at every corner (tt 0.8049, ss 0.6671, ff 0.7791, sf 0.6539, fs 0.6370 V), since the gates sit on VDDC and the sleep deck starts them in SLEEP.
 
 The sleep bench's rail (row ``sleep_rail``) is shown over the corners in the
 following figure, made by ``python3 doc/plot_datasheet.py RUN --only vret``
@@ -604,8 +610,8 @@ the run time.
      - 17 s
    * - The same patch on the model bench (``clamp_diode_shorted_model``)
      - ``model_rail_drop``
-     - .. figure pending: clamp_diode_shorted_model
-     - .. figure pending: clamp_diode_shorted_model run time
+     - 0.215 V at tt, model V_ret 0.985 V against 0.804 V (CI-S)
+     - 402 s
    * - HDRA at a tenth of its width (``header_array_narrow.patch``)
      - ``wake_rail_recovery``
      - 88.8% at ss (CI-A)
@@ -618,8 +624,8 @@ the run time.
    * - ISO released one edge before the wake count ends
        (``seq_iso_early.patch``)
      - ``sequencer_bench``
-     - .. figure pending: sequencer_iso_early
-     - .. figure pending: sequencer_iso_early run time
+     - 17 failed checks (CI-S)
+     - 1 s
 
 5 Real-number model
 ===================
@@ -636,7 +642,9 @@ core with its headers turned on from sleep equilibrium (the recovery time
 constants and the sleep current) and one macro transient (wake, access time
 and active current). The model then runs in Icarus on the wake timing of the
 macro run. The parameters that CI-S gives the model are listed in the
-following table.
+following table. The core sleep current is that of the array, clamp, headers
+and periphery before the headers switch on, without the output isolation and
+the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -646,43 +654,43 @@ following table.
      - VDDA time constant (ns)
      - VDDP time constant (ns)
      - Access (ns)
-     - Sleep current (uA)
+     - Core sleep current (nA)
      - Active current (uA)
    * - tt
-     - .. figure pending: model vret_v at tt
-     - .. figure pending: model tau_a_ns at tt
-     - .. figure pending: model tau_p_ns at tt
-     - .. figure pending: model access_ns at tt
-     - .. figure pending: model sleep_ua at tt
-     - .. figure pending: model active_ua at tt
+     - 0.8040
+     - 1.905
+     - 2.299
+     - 2.499
+     - 3.666
+     - 98.13
    * - ss
-     - .. figure pending: model vret_v at ss
-     - .. figure pending: model tau_a_ns at ss
-     - .. figure pending: model tau_p_ns at ss
-     - .. figure pending: model access_ns at ss
-     - .. figure pending: model sleep_ua at ss
-     - .. figure pending: model active_ua at ss
+     - 0.6631
+     - 2.442
+     - 3.235
+     - 3.635
+     - 0.0663
+     - 83.55
    * - ff
-     - .. figure pending: model vret_v at ff
-     - .. figure pending: model tau_a_ns at ff
-     - .. figure pending: model tau_p_ns at ff
-     - .. figure pending: model access_ns at ff
-     - .. figure pending: model sleep_ua at ff
-     - .. figure pending: model active_ua at ff
+     - 0.7789
+     - 1.691
+     - 1.950
+     - 2.060
+     - 633.3
+     - 121.8
    * - sf
-     - .. figure pending: model vret_v at sf
-     - .. figure pending: model tau_a_ns at sf
-     - .. figure pending: model tau_p_ns at sf
-     - .. figure pending: model access_ns at sf
-     - .. figure pending: model sleep_ua at sf
-     - .. figure pending: model active_ua at sf
+     - 0.6483
+     - 2.010
+     - 2.843
+     - 2.875
+     - 0.385
+     - 86.22
    * - fs
-     - .. figure pending: model vret_v at fs
-     - .. figure pending: model tau_a_ns at fs
-     - .. figure pending: model tau_p_ns at fs
-     - .. figure pending: model access_ns at fs
-     - .. figure pending: model sleep_ua at fs
-     - .. figure pending: model active_ua at fs
+     - 0.6370
+     - 2.718
+     - 2.878
+     - 3.360
+     - 170.1
+     - 89.41
 
 The model is compared with the transistors on wake time. The comparison is
 given in the following table. The limit of ``model_wake_agreement`` is 20% at
@@ -696,30 +704,30 @@ every corner.
      - Transistor wake (ns)
      - ``model_wake_agreement`` (%)
    * - tt
-     - .. figure pending: model_wake_ns at tt
-     - .. figure pending: wake_ns at tt
-     - .. figure pending: model_wake_agreement at tt
+     - 71.50
+     - 71.57
+     - 0.0930
    * - ss
-     - .. figure pending: model_wake_ns at ss
-     - .. figure pending: wake_ns at ss
-     - .. figure pending: model_wake_agreement at ss
+     - 72.64
+     - 72.73
+     - 0.1270
    * - ff
-     - .. figure pending: model_wake_ns at ff
-     - .. figure pending: wake_ns at ff
-     - .. figure pending: model_wake_agreement at ff
+     - 71.06
+     - 71.10
+     - 0.0600
    * - sf
-     - .. figure pending: model_wake_ns at sf
-     - .. figure pending: wake_ns at sf
-     - .. figure pending: model_wake_agreement at sf
+     - 71.88
+     - 71.94
+     - 0.0840
    * - fs
-     - .. figure pending: model_wake_ns at fs
-     - .. figure pending: wake_ns at fs
-     - .. figure pending: model_wake_agreement at fs
+     - 72.36
+     - 72.42
+     - 0.0880
 
 The model's own rail is held to a drop of at least 0.3 V below VDD at tt by
 the row ``model_rail_drop``, which the shorted-clamp fault must fail.
 
-.. figure pending: model_rail_drop
+In CI-S the row reads 0.396 V at tt, from a model V_ret of 0.804 V. Under the shorted clamp diode the model's V_ret moves to 0.985 V and the row reads 0.215 V, so the fault is caught (Section 4.6).
 
 6 Sequencer
 ===========
@@ -742,19 +750,19 @@ CI-S are given in the following table.
    * - ``sequencer_bench``, failed checks of the self-checking bench around
        the model
      - 0
-     - .. figure pending: sequencer_bench
+     - 0 checks
    * - ``sequencer_reset``, outputs unknown after reset in Icarus
      - 0
-     - .. figure pending: sequencer_reset
+     - 0 outputs
    * - ``sequencer_route``, violations after detailed routing
      - 0
-     - .. figure pending: sequencer_route
+     - 0 violations
    * - ``sequencer_slack_slow``, worst setup or hold slack, slow corner
      - at least 0 ns
-     - .. figure pending: sequencer_slack_slow
+     - 0.7298 ns
    * - ``sequencer_slack_fast``, worst setup or hold slack, fast corner
      - at least 0 ns
-     - .. figure pending: sequencer_slack_fast
+     - 0.2289 ns
 
 7 Layout and area
 =================
@@ -857,7 +865,7 @@ table, each marked drawn or estimated.
      - 21.8
      - estimated
    * - Sequencer
-     - .. figure pending: sequencer cell area from seq_flow
+     - 940
      -
      - placed in the flow, CI-S
 
@@ -1048,13 +1056,14 @@ row's limit (0.3 V).
 9 Simulation time
 =================
 
-The time of each bench of ``signoff/tyrsleepram.toml`` in CI-A, summed over
+The time of each bench of ``signoff/tyrsleepram.toml`` in CI-S, summed over
 its runs, is given in the following table. Every run is one single-threaded
-ngspice process, so the times are taken from the start and end times of each
-run's files and stand for CPU time. CI-A took 46 minutes 26 seconds of wall
-time and 329 CPU-minutes on 8 cores. The two configurations run side by side,
-and ``signoff/array.toml`` (DRC, LVS, extraction, its bitline row and its
-fault) took 0.9 minutes.
+process, so the times are taken from the start and end times of each run's
+files and stand for CPU time. CI-S took 60 minutes 23 seconds of wall time and
+421 CPU-minutes on 8 cores. The specification rows took 53.5 minutes and the
+four planted faults, which sign-off runs after them, 6.7 minutes. The two
+configurations run side by side, and ``signoff/array.toml`` (DRC, LVS,
+extraction, its bitline row and its fault) finished within the first minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1065,96 +1074,100 @@ fault) took 0.9 minutes.
      - Longest run (min)
    * - rw
      - 6
-     - 132.7
-     - 23.4
-   * - icrit
-     - 505
-     - 83.6
-     - 0.3
+     - 148.8
+     - 26.4
    * - retention
      - 5
-     - 70.2
-     - 14.7
+     - 85.4
+     - 18.0
+   * - icrit
+     - 505
+     - 80.8
+     - 0.2
+   * - model
+     - 5
+     - 37.2
+     - 7.7
    * - wake
      - 5
-     - 21.7
-     - 4.8
+     - 29.8
+     - 6.2
    * - column
      - 20
-     - 9.8
+     - 11.3
      - 0.6
    * - sense
      - 150
-     - 6.7
+     - 7.4
      - 0.1
    * - power
      - 1
-     - 4.6
-     - 4.6
+     - 6.3
+     - 6.3
    * - sleep
      - 5
-     - 3.0
-     - 0.7
+     - 5.3
+     - 1.3
+   * - sleep_clock
+     - 1
+     - 4.9
+     - 4.9
+   * - seq_flow
+     - 1
+     - 0.8
+     - 0.8
    * - tcrit
      - 1
      - 0.5
      - 0.5
-   * - planted faults
+   * - seq_bench, seq_reset
      - 2
-     - 4.3
-     - 4.0
+     - under 0.1
+     - under 0.1
+   * - planted faults
+     - 4
+     - 12.3
+     - 6.7
    * - Total
      -
-     - 337.1
+     - 430.7
      -
 
-CI-B, on the same code, took 44 minutes 51 seconds, so the wall time moves
-with the order in which the long runs start. The extracted array made the
-longest rw run about 30% longer than on the estimated wire loads (23.4 against
-17.9 minutes), and the 100 ps step limit that the macro decks need sets most
-of their cost. Six rw runs of up to 23 minutes and five retention runs of 15
-minutes leave three cores waiting for a second long run. The sleep runs, at a
-10 ns step with CLK held, take 0.6 minutes each.
-
-The sequencer's gates add about 300 to 450 devices to every macro run, and
-CI-S adds the model, sequencer and flow benches.
-
-.. figure pending: CPU time per bench and wall time of CI-S
+Against CI-A (46 minutes 26 seconds, 337 CPU-minutes) the sequencer's gates
+made every macro run 10 to 30% longer (rw 148.8 against 132.7 minutes,
+retention 85.4 against 70.2, wake 29.8 against 21.7), and the model bench,
+the clocked sleep run and the fault on the model added 49 CPU-minutes. The
+100 ps step limit that the macro decks need sets most of the cost (design
+failure 11). CI-S is over the plan's 45-minute ceiling and the
+specification's 30-minute aim, and this stands in ``signoff/pending`` as
+``ci_time``.
 
 10 Unmet and open items
 =======================
 
-The items that are not met, not built or not run are listed in the following
-table. Each item of ``signoff/pending`` stands there with its reason.
+Every binding row of the specification is met in CI-S, and both
+configurations end SIGNOFF PASS. The items that are not met or not run are
+listed in the following table. Each item of ``signoff/pending`` stands there
+with its reason.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - ``model_wake_agreement`` and ``model_rail_drop``
-     - waits for CI-S (Section 5)
-   * - Sequencer rows (bench, reset test, route, slack)
-     - waits for CI-S (Section 6)
-   * - Planted fault in the sequencer (``sequencer_iso_early``)
-     - waits for CI-S (Section 4.6)
-   * - ``sleep_current_clocked``, the sleep run with CLK running at ff
-     - waits for CI-S (Section 4.3)
    * - Stretch row on the sleep current, at most 0.5 uA at ff
-     - missed, 0.802 uA at ff, 1.32 V, 105 C (CI-A)
+     - missed, 0.802 uA at ff, 1.32 V, 105 C (CI-S)
    * - Stretch row on the critical time, above 1 ns at tt
-     - missed, 0.560 ns at tt (CI-A)
+     - missed, 0.560 ns at tt (CI-S)
+   * - CI time
+     - 60 minutes 23 seconds in CI-S, against the specification's aim of
+       30 minutes and the ceiling of 45 minutes in the TyrSleepRam
+       architecture, Section 5.7
+   * - Netlist labels of sign-off's table
+     - sign-off marks the rows of the macro benches as schematic although
+       they simulate the extracted array (Section 4.1)
    * - Critical time under mismatch
      - not run, because tcrit measures the nominal cell alone
-   * - Crossings with the sequencer in the macro
-     - not run, since the wake crossings of Section 8 had the sequencer pins
-       driven by the testbench
    * - Periphery and sequencer layout
      - not drawn, so the periphery area is an estimate and the macro has no
        drawn outline
-   * - CI time
-     - 46 minutes 26 seconds in CI-A and 44 minutes 51 seconds in CI-B,
-       against the specification's aim of 30 minutes and the ceiling of
-       45 minutes in the TyrSleepRam architecture, Section 5.7
-
-.. figure pending: signoff/pending after CI-S

@@ -51,9 +51,9 @@ fix and the bench or run that covers each. No limit was eased for any of them.
        sat there too and moved to VDD after finding 10.
      - ``sleep`` prints ``current_ua`` (VDD) and ``vddc_current_ua``
        apart, and ``sleep_clock`` repeats the sleep at ff with CLK running
-       at 50 MHz. Alone at ff (``signoff sim signoff/tyrsleepram.toml
-       sleep_clock --corner ff``) VDD draws 0.803 uA and VDDC 9.81 uA, so
-       the sequencer's clock stays off the VDD figure. Project row
+       at 50 MHz. In the CI run on commit 8cd9060 VDD draws 0.803 uA and
+       VDDC 9.81 uA (0.537 uA with CLK held), so the sequencer's clock
+       stays off the VDD figure. Project row
        ``sleep_current_clocked`` holds the VDD figure to 1.5 uA.
    * - 5
      - Input latches open while the wordline is still up, so the next word's
@@ -269,9 +269,10 @@ each.
        bench prints SLP_A, SLP_P and ISO at its start and VDD less VDDA at
        the wake request.
      - Project rows ``rail_drop_retention`` and ``rail_drop_wake``, at
-       least 0.3 V at every corner. With the sequencer's gates, retention
-       at tt reads 0.395 V and wake 0.395 to 0.541 V over the five
-       corners (runs alone with ``signoff sim``). The same decks with the
+       least 0.3 V at every corner. In the CI run on commit 8cd9060, with
+       the sequencer's gates in every macro deck, both read 0.395 V at tt
+       and up to 0.541 V at ff, and every sleeping run starts with SLP_A,
+       SLP_P and ISO at VDD. The same decks with the
        flop .ic lines removed (``tests/cases/no_sequencer_ic.patch`` on a
        copy) start with SLP_A and SLP_P at 0 V and VDDA at VDD, and read
        0.0012 V: retention at tt misses ``rail_drop_retention``, and the
@@ -298,8 +299,11 @@ each.
      - high
      - The sleep run with CLK held limits its step to 10 ns, holds before a
        wake last 20 ns, and the configurations run side by side.
-     - The sleep runs take 0.6 minutes each instead of 6. Each bench's CPU
-       time in the CI run is in Section 9 of the datasheet.
+     - The sleep runs take 0.6 to 1.3 minutes each instead of 6. Each
+       bench's CPU time in the CI run is in Section 9 of the datasheet. With
+       the sequencer's gates, the model and the flow, CI took 60 minutes 23
+       seconds (commit 8cd9060), so the budget is still not met; it stands
+       in ``signoff/pending`` as ``ci_time``.
    * - 21
      - The wake bench read once, at a fixed edge, so it could not print a
        failing wake time.
@@ -318,7 +322,8 @@ each.
      - The clamp-diode fault is aimed at ``retention_drop``, the narrow
        HDRA at the wake bench and the layout slip at the array's LVS. The
        clamp fault's second entry is aimed at ``model_rail_drop``, VDD
-       less the model's V_ret at tt.
+       less the model's V_ret at tt, and the fourth fault (ISO released one
+       edge early) at the sequencer bench.
      - In the CI run the shorted clamp diode fails ``retention_drop``
        (17 s), the narrow HDRA fails ``wake_rail_recovery`` with 88.8% at ss
        (238 s) and the missing bitline contact fails the array's LVS (5 s).
@@ -326,4 +331,7 @@ each.
        inside the two-edge wake count, so ``wake_rail_ready`` reads 99.1%
        under it and cannot catch it. The row ``wake_rail_recovery`` holds
        HDRA to its own sizing rule, VDDA within 5% of VDD 20 ns after it
-       turns on.
+       turns on. In the CI run on commit 8cd9060 the clamp fault's second
+       entry moves the model's V_ret from 0.804 to 0.985 V and fails
+       ``model_rail_drop`` with 0.215 V (402 s), and the early ISO release
+       fails 17 checks of the sequencer bench (1 s).

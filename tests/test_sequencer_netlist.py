@@ -33,8 +33,9 @@ def netlist_cells():
     pytest.fail("the sequencer netlist lists no cells")
 
 
-def test_every_sequencer_cell_is_simulated():
-    with open(os.path.join(ROOT, "signoff", "tyrsleepram.toml"), "rb") as handle:
+@pytest.mark.parametrize("path", ["signoff/tyrsleepram.toml", "crossings/crossings.toml"])
+def test_every_sequencer_cell_is_simulated(path):
+    with open(os.path.join(ROOT, path), "rb") as handle:
         config = tomllib.load(handle)
     listed = {cell["name"] for cell in config["cell"]}
     assert netlist_cells() <= listed

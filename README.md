@@ -40,51 +40,61 @@ the sequencer) are caught in CI. Everything not met is listed in
 
 ## Results
 
-All figures below come from one CI run, `.ci/run` on a clean clone with an
-empty HOME, which took 46 minutes 26 seconds on 8 cores. The macro benches
-(rw, retention, sleep, wake, power) simulate the extracted array inside the
-schematic periphery; icrit, tcrit, column and sense simulate schematics. No
-figure comes from a model, which is not built yet. The last column gives the
-bench and options that repeat a figure alone with
-`signoff sim signoff/tyrsleepram.toml`. The worst corner is given where a row
-runs at several.
+All figures below come from one CI run, `.ci/run` on a clean clone of commit
+8cd9060 with an empty HOME, which took 60 minutes 23 seconds on 8 cores and
+ended SIGNOFF PASS on both configurations. The macro benches (rw, retention,
+sleep, sleep_clock, wake, power and the macro run of model) simulate the
+extracted array inside the schematic periphery, with the sequencer's gates on
+VDDC; icrit, tcrit, column and sense simulate schematics; the model rows come
+from the real-number model. The last column gives the bench and options that
+repeat a figure alone with `signoff sim signoff/tyrsleepram.toml`. The worst
+corner is given where a row runs at several.
 
 | Row | Limit | Result | Worst at | Run (BENCH and options) |
 |---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | `retention --corner tt` |
 | function | 0 bits | 0 bits at every corner | all five | `retention --corner C` |
 | checkerboard | 0 bits | 0 bits at every corner | all five | `rw --corner C --at vdd=1.08` |
-| read_access | 6 ns | 3.61 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
-| read_access_hot | 6 ns | 4.03 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
+| read_access | 6 ns | 3.63 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
+| read_access_hot | 6 ns | 4.06 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
 | critical_current | 50 nA | 628 nA | ss, -40 C | `icrit --corner C --samples 100 --at vdd=1.08` |
 | sleep_current (isolation included) | 1.5 uA | 0.802 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
 | wake_time | 100 ns | 72.7 ns | ss, -40 C | `wake --corner ss` |
-| active_current | 150 uA | 92.0 uA | tt, 1.2 V | `power --corner tt` |
+| active_current (VDD and VDDC) | 150 uA | 99.7 uA | tt, 1.2 V | `power --corner tt` |
+| model_wake_agreement | 20 % | 0.13% | ss | `model --corner C` |
+| sequencer_bench | 0 checks | 0 of 721 failed | | `seq_bench` |
+| sequencer_reset | 0 outputs | 0 unknown | | `seq_reset` |
+| sequencer_route | 0 violations | 0 | | `seq_flow` |
+| sequencer_slack_slow | 0 ns | 0.730 ns (hold) | slow Liberty | `seq_flow` |
+| sequencer_slack_fast | 0 ns | 0.229 ns (hold) | fast Liberty | `seq_flow` |
 | sleep_rail (no limit) | | 0.637 to 0.805 V | | `sleep --corner C` |
 | critical_time_stretch | 1 ns (goal) | 0.560 ns, missed | tt | `tcrit --corner tt` |
 | sleep_current_stretch | 0.5 uA (goal) | 0.802 uA, missed | ff | `sleep --corner ff` |
 | retention_drop | 0.3 V | 0.396 V | tt | `icrit --corner C --samples 0` |
 | rail_drop_retention, rail_drop_wake | 0.3 V | 0.395 V | tt | `retention`, `wake --corner C` |
-| wake_rail_ready | 95 % | 99.98% | ss | `wake --corner ss` |
-| wake_rail_recovery | 95 % | 100.0% | ss | `wake --corner ss` |
-| unselected_wordline | 10 % | 4.58% | ff | `rw --corner C --at vdd=1.08` |
-| sense_split | 90 mV | 999 mV | ss, -40 C | `rw --corner C --at vdd=1.08` |
+| model_rail_drop | 0.3 V | 0.396 V | tt | `model --corner tt` |
+| sleep_current_clocked (CLK running) | 1.5 uA | 0.803 uA, VDDC 9.8 uA | ff | `sleep_clock --corner ff` |
+| wake_rail_ready | 95 % | 100.1% | ss | `wake --corner ss` |
+| wake_rail_recovery | 95 % | 100.1% | ss | `wake --corner ss` |
+| unselected_wordline | 10 % | 4.65% | ff | `rw --corner C --at vdd=1.08` |
+| sense_split | 90 mV | 1000 mV | ss, -40 C | `rw --corner C --at vdd=1.08` |
 | sense_offset | 10 mV sigma | 5.56 mV | ss | `sense --corner C --samples 30` |
 | column_errors | 0 bits | 0 bits on every sample | all five | `column --corner C --samples 4 --at vdd=1.08` |
 | column_split | 30 mV | 1011.8 mV | fs | `column --corner C --samples 4 --at vdd=1.08` |
-| output_cleared | 10 % | 0.003% | ff | `wake --corner C` |
+| output_cleared | 10 % | 0.005% | ff | `wake --corner C` |
 | wake_rail_held | 10 mV | 0.014 mV | tt | `wake --corner C` |
 | active_reads | 0 bits | 0 bits | tt | `power --corner tt` |
-| model_wake_agreement | 20 % | not built | | |
-| sequencer rows | | not built | | |
 
 The drawn array passes the kit's DRC and LVS in `signoff run
 signoff/array.toml`, with an area of 2120.4 um2 (dummy ring included) and an
-extracted bitline of 7.50 fF at ss against a 25 fF budget. The three planted
-faults are caught: a shorted clamp diode by `retention_drop`, a narrow HDRA by
-`wake_rail_recovery` and a missing bitline contact by the array's LVS. The
-datasheet (`doc/datasheet.rst`) gives the per-corner figures, the crossings
-run outside CI, the layout and each bench's CPU time.
+extracted bitline of 7.50 fF at ss against a 25 fF budget. The five planted
+faults are caught: a shorted clamp diode by `retention_drop` and by
+`model_rail_drop` (the model's V_ret moves from 0.804 to 0.985 V), a narrow
+HDRA by `wake_rail_recovery`, a missing bitline contact by the array's LVS
+and an early ISO release by `sequencer_bench`. CI is over its time aim, which
+stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the
+per-corner figures, the model's parameters, the crossings run outside CI, the
+layout and each bench's CPU time.
 
 ## Set-up
 
