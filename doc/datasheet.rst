@@ -257,6 +257,13 @@ it. The runs are listed in the following table.
      - the first CI run with the sequencer's gate netlist inside the macro
      - commit 8cd9060, 60 minutes 23 seconds of wall time, 421 CPU-minutes
      - driven by the sequencer from SLEEP and RST_N
+   * - CI-S2
+     - the same, 58 minutes 25 seconds and 405 CPU-minutes with a
+       ``spec/values.csv`` identical to CI-S, of which only the wall time is
+       used
+     - commit cd03b3f, CI-S with documents, a test and the crossings'
+       cell list changed
+     - driven by the sequencer
 
 The netlist behind each bench is given in the following table.
 
@@ -974,9 +981,10 @@ of the specification's ranges that these corners leave out. The crossings are
 named in ``crossings/crossings.toml``, and ``make crossings`` runs them. The
 column and sense figures were made by ``make crossings
 CROSSING_BENCHES="column sense"`` and the icrit and wake figures by ``make
-crossings CROSSING_BENCHES="icrit wake"``, with the extracted array in the
-wake runs and the sequencer pins driven by the testbench. The results are
-given in the following table. The critical current and rail drop are those of
+crossings CROSSING_BENCHES="icrit"``, and the wake figures by ``make
+crossings CROSSING_BENCHES="wake"`` after CI-S, with the extracted array and
+the sequencer's gates in the macro. The results are given in the following
+table. The critical current and rail drop are those of
 the nominal cell at the crossing's own supply, the column figures come from 4
 fixed-seed samples (errors, and the least margin of the split at SAE over that
 sample's own offset), and the offset sigma comes from 30 samples.
@@ -1039,7 +1047,7 @@ sample's own offset), and the offset sigma comes from 30 samples.
      - 0
      - 1023.4
      - 5.54
-     - 72.7
+     - stopped, see below
    * - ff_passives_slow
      - ff, 1.32 V, 105 C, wcs
      - 3044
@@ -1049,9 +1057,14 @@ sample's own offset), and the offset sigma comes from 30 samples.
      - 5.27
      - 71.1
 
-Every row is met at every crossing, so no case was added to CI. The smallest
-rail drop, 0.367 V at fs and -40 C, is the closest any crossing comes to a
-row's limit (0.3 V).
+Every row is met at every crossing that ran through, so no case was added to
+CI. The smallest rail drop, 0.367 V at fs and -40 C, is the closest any
+crossing comes to a row's limit (0.3 V). The wake deck at ss_passives_fast
+stopped with "timestep too small" at 132.9 ns, during the first read after
+wake. Run alone with a 50 ps step limit, a reltol of 1e-4, a trtol of 1 or
+the trapezoidal method, the same deck runs through with a wake of 72.6 to
+72.7 ns and every wake row met (design failure 15). The committed deck does
+not finish there, so that crossing stands in ``signoff/pending``.
 
 9 Simulation time
 =================
@@ -1140,7 +1153,7 @@ the clocked sleep run and the fault on the model added 49 CPU-minutes. The
 100 ps step limit that the macro decks need sets most of the cost (design
 failure 11). CI-S is over the plan's 45-minute ceiling and the
 specification's 30-minute aim, and this stands in ``signoff/pending`` as
-``ci_time``.
+``ci_time``. CI-S2, on the same circuits, took 58 minutes 25 seconds.
 
 10 Unmet and open items
 =======================
@@ -1166,6 +1179,9 @@ with its reason.
    * - Netlist labels of sign-off's table
      - sign-off marks the rows of the macro benches as schematic although
        they simulate the extracted array (Section 4.1)
+   * - Wake crossing at ss with bcs wiring, -40 C
+     - the committed deck stops on the time step; with other integration
+       settings every wake row is met (Section 8)
    * - Critical time under mismatch
      - not run, because tcrit measures the nominal cell alone
    * - Periphery and sequencer layout

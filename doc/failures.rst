@@ -196,3 +196,20 @@ cells listed for it, stopped with "unknown subckt". The cell lists follow
 the netlist's own list of cells, and a test (tests/test_sequencer_netlist.py)
 now fails when a cell of the sequencer's netlist is missing from the
 configuration or from a command bench that simulates the macro.
+
+15 A wake crossing stopped on the time step
+===========================================
+
+With the sequencer's gates in the macro, ``make crossings
+CROSSING_BENCHES=wake`` ran six of its seven crossings through, but the wake
+deck at ss with the bcs wiring, -40 C and 1.08 V stopped with "timestep too
+small" at 132.9 ns, during the first read after wake, again on the bench
+clock buffer's node. None of the five CI corners stops. The same deck was run
+alone with other settings: the default abstol stopped at 272.8 ns, and 1e-11
+and 1e-9 at 132.9 ns, while a 50 ps step limit (72.64 ns, 418 s), reltol
+1e-4 (72.61 ns, 502 s), trtol 1 (72.61 ns, 458 s) and the trapezoidal method
+(72.68 ns, 288 s) ran through with every wake row met (VDDA at READY 100.1%,
+drop 0.413 V). The circuit wakes correctly there, but the committed deck
+does not finish, so the crossing stands in ``signoff/pending``. A change of
+the waking decks' integration settings needs its own run at every corner and
+every crossing, and was not made.

@@ -12,10 +12,12 @@
 * ----------------------------------------------------------------------------
 
 * The gate netlist comes from the RTL through Yosys (build/rtl/tyrsleep_seq.sp).
+* clock buffer: seven flops of load, smallest drive so CLK sees one gate
 Xseq_clk  CLK_SEQ CLK VDDC VSS sg13g2_buf_1
 Xseq      CLK_SEQ RST_N SLEEP SLP_A SLP_P SEQ_ISO READY VDDC VSS tyrsleep_seq
 
-* ISO drives 16 wordline clamps, 16 output latches and the isolation gates
+* ISO buffer: 16 wordline clamps, 16 output latches, the isolation gates and
+* 30 fF of wire, about 0.1 pF in all, so it gets an x4 buffer
 Xseq_iso  ISO SEQ_ISO VDDC VSS sg13g2_buf_4
 
 * ----------------------------------------------------------------------------

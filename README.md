@@ -42,7 +42,8 @@ the sequencer) are caught in CI. Everything not met is listed in
 
 All figures below come from one CI run, `.ci/run` on a clean clone of commit
 8cd9060 with an empty HOME, which took 60 minutes 23 seconds on 8 cores and
-ended SIGNOFF PASS on both configurations. The macro benches (rw, retention,
+ended SIGNOFF PASS on both configurations. A later run on commit cd03b3f
+gave the same figures in 58 minutes 25 seconds. The macro benches (rw, retention,
 sleep, sleep_clock, wake, power and the macro run of model) simulate the
 extracted array inside the schematic periphery, with the sequencer's gates on
 VDDC; icrit, tcrit, column and sense simulate schematics; the model rows come
