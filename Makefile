@@ -140,3 +140,13 @@ crossings: all
 	cat build/crossings/figures.txt; \
 	cp build/signoff/crossings/spec/table.md build/crossings/table.md || status=1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+#  Timing table at the slow corner, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: timing
+
+# the table and signoff's run folders are left in build/timing
+timing: cells sequencer layout
+	python3 benches/timing.py --out build/timing

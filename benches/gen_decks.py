@@ -25,7 +25,7 @@ WAKE_READS = 8
 HOLD = 20e-9
 RECOVERY = 20e-9
 SLEEP_TIME = 1e-6
-CLOCKED_EDGES = 12
+CLOCKED_EDGES = 6
 PROBE_CELL = (STORED_WORD, 0)
 
 
@@ -218,7 +218,7 @@ def wake_timeline(wake_edges=WAKE_EDGES):
     timeline.hold(HOLD)
     timeline.edge(disturb)
     restart_edge = timeline.edge(disturb)
-    request = restart_edge + s.PERIOD / 2 + 1e-9
+    request = restart_edge + s.SLEEP_LAUNCH
     timeline.edge(disturb, state="WAKE")
     for _ in range(wake_edges - 1):
         timeline.edge(disturb)

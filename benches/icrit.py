@@ -3,25 +3,35 @@
 # ============================================================================
 
 import argparse
+import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
+# numpy's BLAS threads spin while it loads, which doubles the CPU time of a run
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dsm import CriticalCurrent, critical_current, read_columns, read_sweep  # noqa: E402
-from dsm.spice import Session, SimulationError, conditions, deck_head, values  # noqa: E402
+from dsm.spice import Session, SimulationError, conditions, deck_head, printed, run, values  # noqa: E402
 
-ARRAY = ROOT / "spice" / "array.sp"
-PROBE = "xarray.xr0c0"
+ARRAY        = ROOT / "spice" / "array.sp"
+PROBE_CELL   = "xr0c0"
+PROBE        = f"xarray.{PROBE_CELL}"
+HELD_PROBE   = "xprobe"
 SWEEP_POINTS = 33
 DENSE_POINTS = 13
-OPEN = "1e15"
-SHORT = "1"
+
+# Each kit lv MOS subcircuit holds one device, N<subcircuit>, whose geometry,
+# threshold and mobility are drawn per instance (agauss in
+# sg13g2_moslv_mod_mismatch.lib) in the order that the netlist is expanded.
+DRAWN   = ("w", "l", "delvto", "factuo")
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 @dataclass(frozen=True)
@@ -33,32 +43,75 @@ class Margin:
 
 
 # ----------------------------------------------------------------------------
-#  Deck
+#  Netlists
 # ----------------------------------------------------------------------------
+
+def joined_lines(path):
+    """Lines of a SPICE file with continuation lines joined."""
+    return Path(path).read_text().replace("\n+", " ").splitlines()
+
+
+def subckt_body(lines, name, path):
+    """Header line and body lines of one subcircuit definition."""
+    header = [index for index, line in enumerate(lines)
+              if re.match(rf"(?i)\s*\.subckt\s+{name}\s", line)]
+    if len(header) != 1:
+        raise SimulationError(f"{path}: {len(header)} .subckt {name} lines, expected one")
+    body = []
+    for line in lines[header[0] + 1:]:
+        words = line.split()
+        if words and words[0].lower() == ".ends":
+            return lines[header[0]], body
+        body.append(line)
+    raise SimulationError(f"{path}: the {name} subcircuit has no .ends")
+
 
 def array_ports(path=None):
     """Port names of the array subcircuit and its bitcell instances."""
     path = path or ARRAY
-    text = path.read_text()
-    lines = text.replace("\n+", " ").splitlines()
-    header = [line for line in lines if re.match(r"(?i)\s*\.subckt\s+array\s", line)]
-    if len(header) != 1:
-        raise SimulationError(f"{path}: {len(header)} .subckt array lines, expected one")
-    ports = header[0].split()[2:]
-
-    body = lines[lines.index(header[0]) + 1:]
+    header, body = subckt_body(joined_lines(path), "array", path)
+    ports = header.split()[2:]
     cells = []
     for line in body:
         words = line.split()
-        if words and words[0].lower() == ".ends":
-            break
         if words and words[0][0] in "xX" and words[-1].lower() == "bitcell":
             cells.append(words[0].lower())
-    else:
-        raise SimulationError(f"{path}: the array subcircuit has no .ends")
-    if "xr0c0" not in cells:
-        raise SimulationError(f"{path}: no cell Xr0c0 to probe")
+    if PROBE_CELL not in cells:
+        raise SimulationError(f"{path}: no cell {PROBE_CELL} to probe")
     return ports, cells
+
+
+def probe_ports(path=None):
+    """Array ports on which the probe cell's bitcell pins sit, in pin order."""
+    path = path or ARRAY
+    _, body = subckt_body(joined_lines(path), "array", path)
+    found = [line.split() for line in body if line.split() and line.split()[0].lower() == PROBE_CELL]
+    if len(found) != 1 or found[0][-1].lower() != "bitcell":
+        raise SimulationError(f"{path}: {len(found)} bitcell instances {PROBE_CELL}, expected one")
+    return found[0][1:-1]
+
+
+def kit_devices(path, cell="bitcell"):
+    """Kit lv MOS instances of one leaf cell, as (instance, kit subcircuit)."""
+    _, body = subckt_body(joined_lines(path), cell, path)
+    devices = []
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        model = [word.lower() for word in words[1:] if "=" not in word][-1:]
+        if words[0][0] not in "xX" or not model or model[0] not in KIT_MOS:
+            raise SimulationError(f"{path}: {cell} holds {words[0]}, which is no kit lv MOS")
+        devices.append((words[0].lower(), model[0]))
+    if not devices:
+        raise SimulationError(f"{path}: {cell} holds no device")
+    return devices
+
+
+def draw_vectors(cell_path, devices):
+    """Instance parameters that carry each device's mismatch draw."""
+    return [f"@n.{cell_path}.{device}.n{model}[{parameter}]"
+            for device, model in devices for parameter in DRAWN]
 
 
 def sleeping_array(folder, path=None):
@@ -103,19 +156,43 @@ def holds_q_high(cell):
     return (int(place.group(1)) + int(place.group(2))) % 2 == 0
 
 
-def array_deck(settings, title):
-    """Sleeping array on the clamp, then the probe cell held for DC sweeps.
+# ----------------------------------------------------------------------------
+#  Decks
+# ----------------------------------------------------------------------------
+
+def cell_node(cell, side, extracted=False):
+    """Node of a cell in the array instance, schematic or flat extraction."""
+    return f"xarray.{cell}{'_' if extracted else '.'}{side}"
+
+
+def array_deck(settings, title, extracted=False, vectors=None):
+    """Sleeping array on the clamp, its operating point and what later decks take over.
 
     The op finds the rail where clamp and header current meet the leakage of
-    all cells. Two resistors, open during the op, are then shorted to hold
-    VDDA at that value and to force the probe cell's Q, so every sweep keeps
-    the mismatch draw of the same sample.
+    all cells. It then prints `vectors` in full precision, by default the
+    nets on the probe cell's pins and the mismatch draw of each of its
+    devices, which the probe deck takes over. With `extracted`, the array is
+    the flat extraction in the sign-off netlist, whose cell nodes carry the
+    cell's name (xr0c0_q).
     """
-    array = sleeping_array(settings["folder"])
-    ports, cells = array_ports(array)
+    _, cells = array_ports()
+    if extracted:
+        header, _ = subckt_body(joined_lines(settings["netlist"]), "array", settings["netlist"])
+        ports = header.split()[2:]
+        include = []
+    else:
+        array = sleeping_array(settings["folder"])
+        ports, cells = array_ports(array)
+        include = [f".include \"{array}\""]
+    if vectors is None:
+        if extracted:
+            raise SimulationError("the probe's draws are read from the schematic array only")
+        probe_nets = sorted({port_net(port) for port in probe_ports(array)} - {"0"})
+        vectors = [f"v({net})" for net in probe_nets]
+        vectors += draw_vectors(PROBE, kit_devices(settings["netlist"]))
+
     guess = 0.6 * settings["vdd"]
-    lines = deck_head(settings, title) + [
-        f".include \"{array}\"",
+    lines = deck_head(settings, title) + include + [
         "",
         "* supplies, sleep asserted",
         "vdd vdd 0 {vdd}",
@@ -145,27 +222,55 @@ def array_deck(settings, title):
         if data is None:
             continue
         high, low = (guess, 0.0) if data else (0.0, guess)
-        lines.append(f".nodeset v(xarray.{cell}.q)={high:.3f} v(xarray.{cell}.qb)={low:.3f}")
+        lines.append(f".nodeset v({cell_node(cell, 'q', extracted)})={high:.3f} "
+                     f"v({cell_node(cell, 'qb', extracted)})={low:.3f}")
     lines += [
-        "",
-        "* rail hold and node force, open during the op",
-        "vrail rail 0 0",
-        f"rrail rail vdda {OPEN}",
-        "vbase base 0 0",
-        "vforce force base 0",
-        f"rforce force {PROBE}.q {OPEN}",
         "",
         ".control",
         "set num_threads=1",
         "op",
         "let rail = v(vdda)",
         "let supply = -i(vdd)",
-        f"let node_q = v({PROBE}.q)",
-        f"let node_qb = v({PROBE}.qb)",
+        f"let node_q = v({cell_node(PROBE_CELL, 'q', extracted)})",
+        f"let node_qb = v({cell_node(PROBE_CELL, 'qb', extracted)})",
         "echo RAIL $&rail $&supply $&node_q $&node_qb",
-        "alter vrail dc = $&rail",
-        f"alter rrail = {SHORT}",
-        f"alter rforce = {SHORT}",
+        "set numdgt=15",
+        "print " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def probe_deck(settings, title, pins, held, draws):
+    """The probe cell alone, its pins held where the sleeping array left them.
+
+    Every analysis of the array deck with the rail held re-solved all of its
+    cells for the one that is swept, so the probe is copied out with the draw
+    of its devices. The net through which another cell could reach it, the
+    bitline pair, sits a few mV off VSS and moves by far less than that while
+    the probe is swept, so it is held as well.
+    """
+    lines = deck_head(settings, title) + ["* nets on the probe's pins, from the sleeping array"]
+    for net in sorted(set(pins) - {"0"}):
+        lines.append(f"vhold_{net} {net} 0 {held[f'v({net})']:.15g}")
+    lines += [
+        f"{HELD_PROBE} " + " ".join(pins) + " bitcell",
+        "",
+        "* node force",
+        "vbase base 0 0",
+        "vforce force base 0",
+        f"rforce force {HELD_PROBE}.q 1",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for name, value in draws.items():
+        lines.append(f"alter {name.replace(PROBE, HELD_PROBE, 1)} = {value:.15g}")
+    if draws:
+        lines += ["set numdgt=15", "print " + " ".join(name.replace(PROBE, HELD_PROBE, 1) for name in draws)]
+    lines += [
         "set wr_singlescale",
         "set wr_vecnames",
         ".endc",
@@ -175,6 +280,25 @@ def array_deck(settings, title):
     return "\n".join(lines)
 
 
+def check_draws(text, draws):
+    """The probe's draws as read back from the probe deck, against the array's."""
+    copied = printed(text, [name.replace(PROBE, HELD_PROBE, 1) for name in draws])
+    for name, value in draws.items():
+        readback = copied[name.replace(PROBE, HELD_PROBE, 1)]
+        if abs(readback - value) > 1e-9 * abs(value):
+            raise SimulationError(f"{name} is {value:.9g} in the array but {readback:.9g} in the probe deck")
+
+
+def sleeping_rail(text, vdd):
+    """Rail and supply current from the array deck's log, checked for a latched probe."""
+    rail, supply, node_q, node_qb = values(text, "RAIL")
+    if not 0.0 < rail < vdd:
+        raise SimulationError(f"rail {rail} V lies outside 0 to VDD")
+    if min(node_q, node_qb) > 0.1 * rail or max(node_q, node_qb) < 0.9 * rail:
+        raise SimulationError(f"probe cell is not latched in the op (Q {node_q} V, QB {node_qb} V)")
+    return rail, supply
+
+
 # ----------------------------------------------------------------------------
 #  Sweeps
 # ----------------------------------------------------------------------------
@@ -182,8 +306,9 @@ def array_deck(settings, title):
 class Sweeper:
     """DC sweeps of the forced probe node in one ngspice session."""
 
-    def __init__(self, session):
+    def __init__(self, session, probe=HELD_PROBE):
         self.session = session
+        self.node = f"v({probe}.q)"
         self.count = 0
 
     def sweep(self, start, stop, points, name):
@@ -194,7 +319,7 @@ class Sweeper:
         path = self.session.folder / name
         path.unlink(missing_ok=True)
         self.session.command(f"dc vforce {start:.9g} {stop + 0.5 * step:.9g} {step:.9g}\n"
-                             f"wrdata {name} v({PROBE}.q) i(vforce)")
+                             f"wrdata {name} {self.node} i(vforce)")
         force, table = read_sweep(path, 2, min_points=points)
         if force.size != points:
             raise SimulationError(f"{path}: {force.size} points, asked for {points}")
@@ -210,9 +335,7 @@ class Sweeper:
             return [self.sweep(start, stop, points, f"dense_{self.count:02d}_{index}.txt")
                     for index, (start, stop) in enumerate(windows)]
 
-        # An analysis starts from a fresh operating point, which costs more
-        # than a dozen sweep points, so the two windows are one nested sweep
-        # of the offset within a window over the two window starts.
+        # the two windows are one nested sweep of the offset over the two starts
         order = sorted(range(2), key=lambda index: windows[index][0])
         first, second = (windows[index][0] for index in order)
         width = max(widths)
@@ -224,7 +347,7 @@ class Sweeper:
         path.unlink(missing_ok=True)
         self.session.command(f"dc vforce 0 {width + 0.5 * step:.9g} {step:.9g} "
                              f"vbase {first:.9g} {second + 0.25 * distance:.9g} {distance:.9g}\n"
-                             f"wrdata {name} v({PROBE}.q) i(vforce)")
+                             f"wrdata {name} {self.node} i(vforce)")
         table = read_columns(path, 3, min_rows=2 * points)
         if table.shape[0] != 2 * points:
             raise SimulationError(f"{path}: {table.shape[0]} points, asked for {2 * points}")
@@ -241,14 +364,17 @@ def measure(settings, name="icrit", reference_points=0):
     With `reference_points`, a uniform sweep of that many points is also
     run on the same sample, and its largest samples are returned as well.
     """
-    deck = array_deck(settings, f"{name} bench, {settings['corner']}")
-    with Session(settings["folder"], name, deck) as session:
-        rail, supply, node_q, node_qb = values(session.startup, "RAIL")
-        if not 0.0 < rail < settings["vdd"]:
-            raise SimulationError(f"rail {rail} V lies outside 0 to VDD")
-        if min(node_q, node_qb) > 0.1 * rail or max(node_q, node_qb) < 0.9 * rail:
-            raise SimulationError(f"probe cell is not latched in the op (Q {node_q} V, QB {node_qb} V)")
+    text = run(settings["folder"], name, array_deck(settings, f"{name} rail, {settings['corner']}"))
+    _, supply = sleeping_rail(text, settings["vdd"])
 
+    pins = [port_net(port) for port in probe_ports(settings["folder"] / "array_sleep.sp")]
+    held = printed(text, [f"v({net})" for net in sorted(set(pins) - {"0"})])
+    draws = printed(text, draw_vectors(PROBE, kit_devices(settings["netlist"])))
+    rail = held["v(vdda)"]
+
+    deck = probe_deck(settings, f"{name} probe, {settings['corner']}", pins, held, draws)
+    with Session(settings["folder"], f"{name}_probe", deck) as session:
+        check_draws(session.startup, draws)
         sweeper = Sweeper(session)
         voltage, current = sweeper.sweep(0.0, rail, SWEEP_POINTS, "ncurve.txt")
         coarse = critical_current(voltage, current)

@@ -21,6 +21,9 @@ import stimulus as s  # noqa: E402
 
 HOLD = 20e-9
 LATE_WORD = 0
+# rw writes every word at every corner, so the entry run starts with the
+# pattern held and writes only its last words, each over its inverse
+WRITTEN_WORDS = 2
 
 
 def fail(message):
@@ -40,12 +43,18 @@ def pattern():
     return [s.checkerboard(word) for word in range(s.WORDS)]
 
 
+def entry_start():
+    """Array at the start of the entry run: the words still to be written hold their inverse."""
+    first = s.WORDS - WRITTEN_WORDS
+    return [s.checkerboard(word, inverse=word >= first) for word in range(s.WORDS)]
+
+
 def entry_timeline():
-    """Power-up, checkerboard written, the last write on the SLEEP edge."""
+    """Power-up, the last words of the checkerboard written, the last write on the SLEEP edge."""
     timeline = s.Timeline(state="WAKE")
     timeline.edge(s.IDLE)
     timeline.edge(s.IDLE, state="ACTIVE")
-    for word in range(s.WORDS - 1):
+    for word in range(s.WORDS - WRITTEN_WORDS, s.WORDS - 1):
         timeline.edge(s.access(word, True, s.checkerboard(word)))
     last = s.WORDS - 1
     timeline.edge(s.access(last, True, s.checkerboard(last)), state="DRAIN")
@@ -61,7 +70,7 @@ def wake_timeline(registers):
     timeline.hold(HOLD)
     timeline.edge(s.IDLE)
     restart = timeline.edge(s.IDLE)
-    request = restart + s.PERIOD / 2 + 1e-9
+    request = restart + s.SLEEP_LAUNCH
     timeline.edge(s.IDLE, state="WAKE")
     timeline.edge(s.IDLE)
     timeline.edge(s.IDLE, state="ACTIVE")
@@ -124,7 +133,8 @@ def main():
         saves.append(s.flop_node(flop, "q"))
         control.append(f"meas tran {name} find {s.flop_node(flop, 'q')} at={stop - 1e-9:.4e}")
         control.append(f'echo "flop {flop} = $&{name}"')
-    extra = "* array started at all zeros\n" + s.cell_states([[0] * s.BITS] * s.WORDS, extracted)
+    extra = "* array started with the pattern, the words still to be written inverted\n"
+    extra += s.cell_states(entry_start(), extracted)
     entry = os.path.join(folder, "entry.sp")
     write_deck(entry, "retention entry: checkerboard written, headers turned off", timeline, extra,
                saves, "\n".join(control), stop, header, netlist, extracted)

@@ -22,6 +22,9 @@ SLEEP_RELTOL = "1e-4"
 # came up after a wake (73 ns in the wake deck). A 100 pA current tolerance
 # carries it, and nothing in a waking deck is read at that level.
 WAKE_ABSTOL = "1e-10"
+# dynamic gmin stepping of the operating point
+GMIN_FACTOR = 100
+GMIN_ITERATIONS = 100
 WORDS = 16
 BITS = 16
 
@@ -36,8 +39,10 @@ SEQUENCER_INPUTS = ["SLEEP", "RST_N"]
 STATE_CODES = {"WAKE": 0, "ACTIVE": 1, "DRAIN": 2, "ISOLATE": 3, "SLEEP": 4}
 N_WAKE = 2
 RESET_TIME = 5e-9
-# SLEEP changes 1 ns after the falling edge ahead of the edge that samples it
-SLEEP_DELAY = 1e-9
+# SLEEP comes from a chip register on CLK, so it changes one clock-to-output
+# after the rising edge ahead of the edge that samples it (sg13g2_dfrbpq_1,
+# typical Liberty, light load)
+SLEEP_LAUNCH = 0.3e-9
 SEQUENCER_NETLIST = "build/rtl/tyrsleep_seq.sp"
 SEQUENCER_PROBES = ["v(xmacro.slp_a)", "v(xmacro.slp_p)", "v(xmacro.iso)"]
 
@@ -165,7 +170,8 @@ class Timeline:
         edge_time = self.time
         sleep = self._sleep_for(state if state is not None else self.state if self.state != "WAKE"
                                 else next_state(self.state, self.count, 0)[0])
-        self._set("SLEEP", edge_time - PERIOD / 2 + SLEEP_DELAY, sleep)
+        launch = (self.last_edge if self.last_edge is not None else edge_time - PERIOD) + SLEEP_LAUNCH
+        self._set("SLEEP", max(launch, 0.0), sleep)
         self.state, self.count = next_state(self.state, self.count, sleep)
         self.clock.append((edge_time, 1))
         self.clock.append((edge_time + PERIOD / 2, 0))
@@ -352,7 +358,11 @@ def deck(title, timeline, extra, save, control, stop, reltol=ACTIVE_RELTOL, max_
         "",
         "* Looser tolerances keep a macro run to minutes. With the default vntol and a",
         "* 500 ps step limit the time step collapsed when all sense amplifiers fired.",
-        f".option reltol={reltol} vntol=1e-5" + (f" abstol={abstol}" if abstol else "") + " klu",
+        "* The first Newton step of the operating point meets a singular matrix at the",
+        "* noise node of an off device, so the op always falls back on gmin stepping;",
+        "* larger gmin steps with more iterations each take it in about half the time.",
+        f".option reltol={reltol} vntol=1e-5" + (f" abstol={abstol}" if abstol else "")
+        + f" klu gminfactor={GMIN_FACTOR} itl2={GMIN_ITERATIONS}",
         "",
         ".control",
         "set num_threads=1",

@@ -213,3 +213,52 @@ drop 0.413 V). The circuit wakes correctly there, but the committed deck
 does not finish, so the crossing stands in ``signoff/pending``. A change of
 the waking decks' integration settings needs its own run at every corner and
 every crossing, and was not made.
+
+16 The node named in every step collapse was the first node of the matrix
+==========================================================================
+
+Design failures 4, 11, 13 and 15 each named the bench clock buffer's internal
+node (``xdrv_clk.net1``). ngspice names the first node in its node list that
+fails the Newton convergence test, and the fixture places the CLK driver first
+after the three supplies, so that node is the first free node of every macro
+deck. With the CLK driver moved to the end of the fixture, the wake deck at ss
+MOS with bcs wiring, -40 C and 1.08 V stopped at the same 132.914 ns and named
+``xdrv_cs.net1``, the new first node. The clock buffer is not the cause.
+
+Every node was then saved up to the stop. The collapses come at two events.
+One is the sense enable of a read, with SAE halfway up and the tails of all 16
+sense amplifiers falling. The other is VDDP rising after HDRP turns on at
+wake, with VDDP between 0.4 and 0.8 V and the clock buffer, the register
+inputs and the decoder moving by up to 0.3 V in one step. At both, Newton
+fails at the step that the truncation error allowed and then fails at every
+smaller step down to 1e-22 s, where KLU reports a singular matrix at an array
+node.
+
+Without the 100 ps step limit the wake deck at that crossing stops at VDDP's
+rise (72 to 76 ns) with each of the following changes on its own: the
+trapezoidal method, abstol 1e-6, itl4 = 30, a 0.5 ohm resistance in series
+with each bench supply, the periphery clock gated low by ISO while VDDP comes
+up, the VDDP decoupling device removed, the 32 extracted devices with every
+terminal on VSS removed, every extracted wiring capacitor removed, and every
+extracted junction area recomputed by the kit. The same deck with the
+schematic array ran past VDDP's rise. A truncation tolerance of trtol = 1
+carried the whole deck (72.61 ns), but it took 6.6 CPU-minutes for the wake
+deck at tt against 6.0 with the limit and 4.2 without it. The cause was not
+found, so the 100 ps limit stays on the decks that clock the macro, and the
+item stands in ``signoff/pending``.
+
+17 Every operating point fell back on gmin stepping
+===================================================
+
+Each macro deck spent about 65 to 70 s of CPU time in its operating point,
+over a quarter of a wake run. The first Newton iteration starts with every
+node at 0 V, where the kit's PSP model gives an off device a zero conductance
+on its internal noise node. KLU then reports a singular matrix (for example
+at ``x577`` of the extracted array, an access device), and ngspice goes to
+dynamic gmin stepping, which took about 800 iterations. A shunt of 1 Tohm on
+every node (rshunt) and a larger first-iteration limit did not remove the
+singular matrix. Gmin steps of a factor of 100 with up to 100 iterations each
+(gminfactor 100, itl2 100) take the rw deck's operating point at tt in 367
+iterations (29 s against 65 s). The sleep deck at ss with bcs wiring, -40 C,
+gives the same rail (0.66711 V) and sleep current to five digits with the
+new settings, in 59 s against 84 s. Every macro deck now uses them.

@@ -4,10 +4,10 @@
 
 from .reader import OutputError, read_columns, read_sweep
 from .ncurve import Peak, CriticalCurrent, critical_current
-from .separatrix import trace_separatrix, fit_cubic, crossing_time
+from .separatrix import NoCrossing, trace_separatrix, fit_cubic, crossing_time
 
 __all__ = [
     "OutputError", "read_columns", "read_sweep",
     "Peak", "CriticalCurrent", "critical_current",
-    "trace_separatrix", "fit_cubic", "crossing_time",
+    "NoCrossing", "trace_separatrix", "fit_cubic", "crossing_time",
 ]

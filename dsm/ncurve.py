@@ -5,7 +5,8 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+
+from .spline import Spline
 
 NEWTON_STEPS = 50
 DENSE_POINTS = 13
@@ -45,7 +46,7 @@ def critical_current(voltage, current, tolerance=1e-9, refine=None, points=DENSE
     rows for each, and Newton iteration then runs on the dense spline.
     """
     voltage, current = _curve(voltage, current, "N-curve")
-    spline = CubicSpline(voltage, current)
+    spline = Spline(voltage, current)
     if refine is None:
         high = _peak(spline, voltage, current, +1.0, tolerance)
         low = _peak(spline, voltage, current, -1.0, tolerance)
@@ -79,7 +80,7 @@ def critical_current(voltage, current, tolerance=1e-9, refine=None, points=DENSE
 
             # A dense sweep of another sample or state would disagree with
             # the coarse samples it spans, so compare them first.
-            spline = CubicSpline(dense_voltage, dense_current)
+            spline = Spline(dense_voltage, dense_current)
             spanned = slice(first, last + 1)
             scale = float(np.max(np.abs(current[spanned])))
             error = float(np.max(np.abs(spline(voltage[spanned]) - current[spanned])))

@@ -5,6 +5,10 @@
 import numpy as np
 
 
+class NoCrossing(ValueError):
+    """A trajectory that stays on its starting side of the separatrix."""
+
+
 def trace_separatrix(settles_high, q_points, qb_low, qb_high, iterations=16):
     """Bisect on the starting V(QB) for each starting V(Q).
 
@@ -65,7 +69,7 @@ def crossing_time(time, q, qb, cubic, span=None):
         raise ValueError("trajectory starts on the separatrix")
     crossed = np.nonzero(np.sign(side) != start)[0]
     if crossed.size == 0:
-        raise ValueError("trajectory never crosses the separatrix")
+        raise NoCrossing("trajectory never crosses the separatrix")
     after = int(crossed[0])
     before = after - 1
     fraction = side[before] / (side[before] - side[after])

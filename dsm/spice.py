@@ -2,6 +2,7 @@
 #  spice.py    ngspice runs for the margin benches
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -179,3 +180,27 @@ def values(text, tag):
         return [float(word) for word in found[0]]
     except ValueError as error:
         raise SimulationError(f"line {tag!r} holds a word that is not a number") from error
+
+
+def printed(text, names):
+    """Values of the vectors in `names`, each printed once as 'name = value'."""
+    wanted = {name.lower(): name for name in names}
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or words[0].lower() not in wanted:
+            continue
+        name = wanted[words[0].lower()]
+        if name in found:
+            raise SimulationError(f"{name} is printed more than once")
+        try:
+            value = float(words[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is printed as {words[2]!r}, not a finite number")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{len(missing)} vectors not printed, first {missing[0]}")
+    return found

@@ -38,12 +38,14 @@ export SETUP_SLACK_MARGIN = 0.1
 #  Floorplan
 # ----------------------------------------------------------------------------
 
-# The die is set by hand because the stock grid's core ring and TopMetal
-# stripes (offset 13.6 um, 40 um of straps) need a core over 54 um wide,
-# far more than the logic takes.
-export DIE_AREA      = 0 0 120 120
-export CORE_AREA     = 25 25 95 95
-export PLACE_DENSITY = 0.5
+# The core follows the synthesised cell area at 40% utilisation, and the
+# margin holds the power ring. The grid is the project's own, because the
+# stock one needs a core over 54 um wide, far more than the logic takes.
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 10
+export PLACE_DENSITY     = 0.6
+export PDN_TCL           = $(FLOW_DIR)pdn.tcl
 
 # tracks on the cells' grid
 export MAKE_TRACKS   = $(FLOW_DIR)tracks.tcl

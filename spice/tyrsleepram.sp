@@ -17,8 +17,9 @@ Xseq_clk  CLK_SEQ CLK VDDC VSS sg13g2_buf_1
 Xseq      CLK_SEQ RST_N SLEEP SLP_A SLP_P SEQ_ISO READY VDDC VSS tyrsleep_seq
 
 * ISO buffer: 16 wordline clamps, 16 output latches, the isolation gates and
-* 30 fF of wire, about 0.1 pF in all, so it gets an x4 buffer
-Xseq_iso  ISO SEQ_ISO VDDC VSS sg13g2_buf_4
+* 30 fF of wire, about 0.1 pF in all, so it gets an x4 buffer. It serves the
+* isolation, not the sequencer, so it sits on VDD and counts in the sleep current.
+Xseq_iso  ISO SEQ_ISO VDD VSS sg13g2_buf_4
 
 * ----------------------------------------------------------------------------
 *  Core

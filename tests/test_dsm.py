@@ -3,17 +3,26 @@
 # ============================================================================
 
 import math
+import os
+import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from dsm import (OutputError, critical_current, crossing_time, fit_cubic,
+from dsm import (NoCrossing, OutputError, critical_current, crossing_time, fit_cubic,
                  read_columns, read_sweep, trace_separatrix)
-from dsm.spice import Session, SimulationError, values
+from dsm.spice import Session, SimulationError, deck_head, printed, run, values
+from dsm.spline import Spline
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import icrit  # noqa: E402
+import tcrit  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -236,6 +245,43 @@ def test_bad_dense_sweep_fails(fault):
 
 
 # ----------------------------------------------------------------------------
+#  Spline
+# ----------------------------------------------------------------------------
+
+def test_spline_reproduces_a_cubic_and_its_derivatives():
+    x = np.array([0.0, 0.1, 0.25, 0.3, 0.6, 0.8, 1.0])
+    cubic = [2.0, -3.0, 0.5, 0.25]
+    spline = Spline(x, np.polyval(cubic, x))
+    t = np.linspace(0.0, 1.0, 101)
+    np.testing.assert_allclose(spline(t), np.polyval(cubic, t), atol=1e-12)
+    np.testing.assert_allclose(spline.derivative(1)(t), np.polyval(np.polyder(cubic), t), atol=1e-11)
+    np.testing.assert_allclose(spline.derivative(2)(t), np.polyval(np.polyder(cubic, 2), t), atol=1e-10)
+
+
+@pytest.mark.parametrize("points", [5, 13, 33])
+def test_spline_matches_scipy_not_a_knot(points):
+    from scipy.interpolate import CubicSpline
+    generator = np.random.default_rng(points)
+    x = np.sort(generator.uniform(0.0, 0.7, points))
+    y = 1e-6 * generator.normal(size=points)
+    t = np.linspace(x[0], x[-1], 301)
+    reference, spline = CubicSpline(x, y), Spline(x, y)
+    for order in (0, 1, 2):
+        expected = reference.derivative(order)(t) if order else reference(t)
+        np.testing.assert_allclose(spline.derivative(order)(t), expected, rtol=0, atol=1e-9 * np.max(np.abs(expected)))
+
+
+@pytest.mark.parametrize("x, y", [
+    ([0.0, 0.1, 0.2], [0.0, 1.0, 0.0]),
+    ([0.0, 0.2, 0.1, 0.3], [0.0, 1.0, 2.0, 3.0]),
+    ([0.0, 0.1, 0.2, 0.3], [0.0, 1.0, 2.0]),
+])
+def test_spline_refuses_short_or_unsorted_input(x, y):
+    with pytest.raises(ValueError):
+        Spline(x, y)
+
+
+# ----------------------------------------------------------------------------
 #  ngspice output
 # ----------------------------------------------------------------------------
 
@@ -297,6 +343,143 @@ def test_echoed_values_must_be_there_once():
         values("nothing here\n", "RAIL")
     with pytest.raises(SimulationError):
         values("RAIL 0.5 x\n", "RAIL")
+
+
+def test_printed_vectors_read_in_full():
+    text = ("ngspice 3 -> print v(vdda) v(bl0)\nv(vdda) = 8.049054288127552e-01\n"
+            "V(BL0) = 1.180446183708674e-02\n@n.x.y[w] = 1.5e-07\n")
+    found = printed(text, ["v(vdda)", "v(bl0)", "@n.x.y[w]"])
+    assert found == {"v(vdda)": 0.8049054288127552, "v(bl0)": 0.01180446183708674, "@n.x.y[w]": 1.5e-7}
+
+
+@pytest.mark.parametrize("text", [
+    "v(vdda) = 0.8\n",
+    "v(vdda) = 0.8\nv(bl0) = 0.01\nv(bl0) = 0.01\n",
+    "v(vdda) = 0.8\nv(bl0) = 1.2e-0x\n",
+    "v(vdda) = 0.8\nv(bl0) = nan\n",
+    "v(vdda) = 0.8\nv(bl0) =\n",
+])
+def test_printed_vectors_missing_repeated_or_garbled_fail(text):
+    with pytest.raises(SimulationError):
+        printed(text, ["v(vdda)", "v(bl0)"])
+
+
+# ----------------------------------------------------------------------------
+#  Probe copied out of the sleeping array
+# ----------------------------------------------------------------------------
+
+def test_probe_pins_and_draws_of_the_schematic_array():
+    assert icrit.probe_ports() == ["BL0", "BLB0", "WL0", "VDDA", "VSS"]
+    devices = icrit.kit_devices(CASES / "icrit_bitcell.spice")
+    assert devices == [("xmpu1", "sg13_lv_pmos"), ("xmpu2", "sg13_lv_pmos"), ("xmpd1", "sg13_lv_nmos"),
+                       ("xmpd2", "sg13_lv_nmos"), ("xmpg1", "sg13_lv_nmos"), ("xmpg2", "sg13_lv_nmos")]
+    vectors = icrit.draw_vectors(icrit.PROBE, devices)
+    assert len(vectors) == 24
+    assert vectors[0] == "@n.xarray.xr0c0.xmpu1.nsg13_lv_pmos[w]"
+    assert vectors[-1] == "@n.xarray.xr0c0.xmpg2.nsg13_lv_nmos[factuo]"
+
+
+def test_cell_with_other_devices_is_refused():
+    with pytest.raises(SimulationError):
+        icrit.kit_devices(CASES / "icrit_bitcell_resistor.spice")
+    with pytest.raises(SimulationError):
+        icrit.kit_devices(CASES / "icrit_bitcell.spice", cell="bitcell_dummy")
+
+
+def test_draws_read_back_must_match():
+    draws = {"@n.xarray.xr0c0.xmpu1.nsg13_lv_pmos[w]": 1.52e-7,
+             "@n.xarray.xr0c0.xmpu1.nsg13_lv_pmos[delvto]": -4.7684e-3}
+    good = "@n.xprobe.xmpu1.nsg13_lv_pmos[w] = 1.52e-07\n@n.xprobe.xmpu1.nsg13_lv_pmos[delvto] = -4.7684e-03\n"
+    icrit.check_draws(good, draws)
+    for bad in (good.replace("-4.7684e-03", "-4.7685e-03"), good.replace("-4.7684e-03", "4.7684e-03"),
+                good.splitlines()[0] + "\n"):
+        with pytest.raises(SimulationError):
+            icrit.check_draws(bad, draws)
+
+
+def test_copied_draw_reproduces_the_mismatched_probe(tmp_path, monkeypatch):
+    """The probe deck's cell, given the array's draw, carries the array cell's current."""
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit}/models/cornerMOSlv.lib mos_tt_mismatch\n.option seed=11\n")
+    settings = {"header": header, "netlist": CASES / "icrit_bitcell.spice", "folder": tmp_path}
+    vectors = icrit.draw_vectors(icrit.PROBE, icrit.kit_devices(settings["netlist"]))
+    held = {"v(bl)": 0.01, "v(blb)": 0.012, "v(vdda)": 0.7}
+
+    # the probe is the second cell drawn in the array
+    array = deck_head(settings, "array") + [
+        ".subckt array bl blb vdda",
+        "xfirst bl blb 0 vdda 0 bitcell",
+        f"{icrit.PROBE_CELL} bl blb 0 vdda 0 bitcell",
+        ".ends",
+        "vbl bl 0 0.01",
+        "vblb blb 0 0.012",
+        "vdda vdda 0 0.7",
+        "xarray bl blb vdda array",
+        "vforce force 0 0.3",
+        f"rforce force {icrit.PROBE}.q 1",
+        ".control", "op", "set numdgt=15", "print i(vforce)", "print " + " ".join(vectors), ".endc", ".end", "",
+    ]
+    text = run(tmp_path, "array", "\n".join(array))
+    expected = printed(text, ["i(vforce)"])["i(vforce)"]
+    draws = printed(text, vectors)
+
+    def probe_current(copied):
+        deck = icrit.probe_deck(settings, "probe", ["bl", "blb", "0", "vdda", "0"], held, copied)
+        with Session(tmp_path, "probe", deck) as session:
+            if copied:
+                icrit.check_draws(session.startup, copied)
+            output = session.command("alter vforce dc = 0.3\nop\nprint i(vforce)")
+        return printed(output, ["i(vforce)"])["i(vforce)"]
+
+    assert abs(expected) > 1e-7
+    assert probe_current(draws) == pytest.approx(expected, rel=1e-5)
+    assert abs(probe_current({}) / expected - 1.0) > 0.01
+
+
+# ----------------------------------------------------------------------------
+#  Drawn cell carved from the extracted array
+# ----------------------------------------------------------------------------
+
+def test_drawn_cell_takes_its_devices_and_wiring():
+    cell = tcrit.carve_cell(CASES / "tcrit_extracted.spice", 0, 1)
+    assert cell.ports == ["vss", "vdda", "bl1", "wl0", "blb1", "xr0c0_qb"]
+    lines = cell.text.splitlines()
+    assert lines[0] == ".subckt drawn_cell vss vdda bl1 wl0 blb1 xr0c0_qb"
+    assert lines[-1] == ".ends"
+    body = lines[1:-1]
+    assert [line.split()[0] for line in body] == ["x6", "x7", "x8", "x9", "x10", "x11",
+                                                   "cw3", "cw4", "cw5", "cw6", "cw7"]
+    assert "x8 vdda qb q vdda sg13_lv_pmos" in cell.text
+    assert "cw6 xr0c0_qb qb 6.63e-18" in cell.text
+    assert not any("xr0c1" in line for line in body)
+
+
+def test_drawn_cell_ports_take_their_sleeping_voltages():
+    cell = tcrit.carve_cell(CASES / "tcrit_extracted.spice", 0, 1)
+    ports = ["BL0", "BL1", "BLB0", "BLB1", "WL0", "VDDA", "VSS"]
+    assert tcrit.environment_vectors(cell, ports) == {
+        "vss": None, "vdda": "v(vdda)", "bl1": "v(bl1)", "wl0": None, "blb1": "v(blb1)",
+        "xr0c0_qb": "v(xarray.xr0c0_qb)"}
+
+
+@pytest.mark.parametrize("name, row, column", [
+    ("tcrit_extracted.spice", 3, 3),
+    ("tcrit_extracted_short.spice", 0, 1),
+    ("tcrit_extracted_resistor.spice", 0, 1),
+    ("tcrit_extracted_truncated.spice", 0, 0),
+    ("icrit_bitcell.spice", 0, 0),
+])
+def test_drawn_cell_missing_short_or_garbled_fails(name, row, column):
+    with pytest.raises(SimulationError):
+        tcrit.carve_cell(CASES / name, row, column)
+
+
+def test_schematic_array_has_no_drawn_cell():
+    with pytest.raises(SimulationError):
+        tcrit.carve_cell(ROOT / "spice" / "array.sp", 8, 8)
 
 
 # ----------------------------------------------------------------------------
@@ -364,5 +547,13 @@ def test_crossing_outside_traced_span_fails():
 
 def test_crossing_time_needs_a_crossing():
     time = np.linspace(0.0, 1e-9, 11)
-    with pytest.raises(ValueError):
+    with pytest.raises(NoCrossing):
         crossing_time(time, np.full(11, 0.8), np.full(11, 0.1), [0.0, 0.0, 1.0, 0.0])
+
+
+def test_only_a_missing_crossing_asks_for_a_longer_window():
+    time = np.linspace(0.0, 1e-9, 11)
+    for q, qb in ((np.full(11, 0.5), np.full(11, 0.5)), (np.linspace(0.7, 0.1, 11), np.full(11, 0.3))):
+        with pytest.raises(ValueError) as caught:
+            crossing_time(time, q, qb, [0.0, 0.0, 1.0, 0.0], span=(0.35, 0.9))
+        assert not isinstance(caught.value, NoCrossing)

@@ -40,7 +40,8 @@ def test_every_sequencer_cell_is_simulated(path):
     listed = {cell["name"] for cell in config["cell"]}
     assert netlist_cells() <= listed
     for bench in config["bench"]:
-        if "command" in bench and "array" in bench.get("cell", []):
+        # a command bench with the input registers simulates the whole macro
+        if "command" in bench and "in_flop" in bench.get("cell", []):
             assert netlist_cells() <= set(bench["cell"]), bench["name"]
 
 
