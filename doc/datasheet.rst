@@ -21,9 +21,9 @@ the rail that the clamp sets. The periphery sits on VDDP, whose header HDRP
 turns off in sleep, and a small NMOS driven by the header gate then holds VDDP
 at VSS, so no periphery node floats. A sequencer on the always-on supply VDDC
 turns the headers off and on, isolates the outputs, holds the wordlines low
-and counts the wake delay. The output isolation gates, the wordline clamps and
-the header gate buffers sit on VDD, so their leakage counts in the sleep
-current.
+and counts the wake delay. The output isolation gates with the buffer that
+drives ISO, the wordline clamps and the header gate buffers sit on VDD, so
+their leakage counts in the sleep current.
 
 The blocks and their supplies are shown in the following diagram.
 
@@ -73,7 +73,7 @@ the following table, with W/L in um.
 
 The array is drawn and is simulated from its extraction in every macro bench.
 The periphery, headers and clamp are simulated from their schematics with
-estimated wire loads, and from CI-S the sequencer from its gate netlist.
+estimated wire loads, and the sequencer from its gate netlist.
 
 2 Pins
 ======
@@ -210,12 +210,22 @@ edge. ISO rises one edge before the headers turn off and falls N_WAKE edges
 after they turn on, so no wordline can rise while VDDA or VDDP is low. A SLEEP
 request withdrawn in DRAIN or ISOLATE turns back without turning a header off,
 and a header is never off while ISO is 0. N_WAKE is sized from the slowest
-recovery of VDDA and VDDP over the corners. In CI-S the slowest is VDDP at
-ss, with a time constant of 3.2 ns in the model bench's block simulation
-(VDDA is slowest at fs, with 2.7 ns), so it is within 5% of VDD about 10 ns
-after HDRP turns on. N_WAKE = 2 leaves the second cycle for a full precharge
-of the bitlines, and VDDA stands at 100.1% of VDD where READY rises at ss
-(row ``wake_rail_ready``, CI-S).
+recovery of VDDA and VDDP over the corners. In CI-1 the slowest is VDDP at
+ss, with a time constant of 3.387 ns in the model bench's block
+simulation (VDDA is slowest at fs, with 2.85 ns), so it is within 5% of
+VDD about 10 ns after HDRP turns on. N_WAKE = 2 leaves the second cycle for a
+full precharge of the bitlines, and VDDA stands at 100.1% of VDD where
+READY rises at ss (row ``wake_rail_ready``, CI-1).
+
+SLEEP comes from a register of the chip on CLK, so it changes a clock to
+output after a rising edge and is sampled one period later. From that change
+the wake takes N_WAKE + 2 periods, less the clock to output, plus the read
+access: one period to the sampling edge, N_WAKE periods in WAKE and one more
+to the first accepted edge. With T the CLK period, the wake time at ss is
+4T - 0.3 ns + 3.73 ns in CI-1, which is 83.43 ns at
+50 MHz. It meets the specification's 100 ns for T up to 24.14 ns, so the
+lowest CLK frequency for the wake limit is 41.4 MHz. A slower clock leaves
+the rails more time, so only the counted periods grow.
 
 3.3 Rails in sleep
 ------------------
@@ -230,58 +240,35 @@ the registers lose their state and the output latches are cleared.
 4 Electrical characteristics
 ============================
 
-4.1 Runs and netlists
----------------------
+4.1 Run and netlists
+--------------------
 
-Every figure in this section and the following ones names the run that made
-it. The runs are listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - What was run
-     - Code
-     - Sequencer pins
-   * - CI-A
-     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, 46 minutes
-       26 seconds of wall time
-     - commit 3753f92, the code of db2c783
-     - driven by the testbench with the timing of the state table
-   * - CI-B
-     - the same, 44 minutes 51 seconds with equal figures, of which only the
-       wall time is used
-     - the code of CI-A, with only documents changed
-     - driven by the testbench
-   * - CI-S
-     - the first CI run with the sequencer's gate netlist inside the macro
-     - commit 8cd9060, 60 minutes 23 seconds of wall time, 421 CPU-minutes
-     - driven by the sequencer from SLEEP and RST_N
-   * - CI-S2
-     - the same, 58 minutes 25 seconds and 405 CPU-minutes with a
-       ``spec/values.csv`` identical to CI-S, of which only the wall time is
-       used
-     - commit cd03b3f, CI-S with documents, a test and the crossings'
-       cell list changed
-     - driven by the sequencer
-
-The netlist behind each bench is given in the following table.
+Every figure in this section and the following ones comes from CI-1 unless it
+names another run. CI-1 is ``.ci/run`` on a clean clone of commit 72065e3
+with an empty HOME and a copy of the shared folder beside it, on 8 cores. It
+took 52 minutes 21 seconds of wall time and 370 CPU-minutes, and both
+configurations ended SIGNOFF PASS. The netlist behind each bench is given in
+the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Benches
      - Netlist
-   * - rw, retention, sleep, wake, power
+   * - rw, retention, sleep, sleep_clock, wake, power, the macro runs of
+       model
      - extracted array (capacitance only) inside the schematic periphery,
-       headers and clamp, and from CI-S the sequencer's gates, mapped by Yosys
-       to kit standard cells on VDDC
-   * - icrit, tcrit
+       headers and clamp, with the sequencer's gates, mapped by Yosys to kit
+       standard cells on VDDC
+   * - icrit
      - schematic array with every column's precharge, write driver and sense
        amplifier on a VDDP held at VSS
+   * - tcrit
+     - one inner cell cut out of the extracted array, with its wiring
+       capacitance and its neighbours held at their sleeping voltages
    * - column, sense
      - schematic
-   * - model
+   * - model rows
      - real-number model fed by block simulations at its own corner
 
 Sign-off's own table marks every row of ``signoff/tyrsleepram.toml`` as
@@ -294,163 +281,140 @@ extraction in the macro benches.
 
 The access figures are given in the following table, at 1.08 V unless noted.
 Where a row runs at several corners, the worst value is given with its
-corner. The rows of the column and sense benches do not contain the sequencer
-and stay as CI-A made them.
+corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - CI-A
-     - Corner
+     - CI-1
+     - Worst at
      - Netlist
-     - CI-S
    * - ``checkerboard``, wrong bits of a checkerboard and its inverse
      - 0
      - 0 at every corner
-     - all
+     - all five
      - extracted array
-     - 0 at every corner
    * - ``read_access``, clock edge to last correct Q
      - at most 6 ns
-     - 3.61 ns
+     - 3.630 ns
      - ss, -40 C
      - extracted array
-     - 3.630 ns
    * - ``read_access_hot``, the same at 105 C
      - at most 6 ns
-     - 4.03 ns
+     - 4.056 ns
      - ss, 105 C
      - extracted array
-     - 4.056 ns
    * - ``unselected_wordline``, highest unselected wordline
      - at most 10% of VDD
-     - 4.58%
+     - 4.65%
      - ff
      - extracted array
-     - 4.648% (ff)
    * - ``sense_split``, smallest bitline split at SAE
      - at least 90 mV
-     - 999 mV
+     - 1000.0 mV
      - ss
      - extracted array
-     - 1000.0 mV (ss)
-   * - ``active_current``, 50 MHz, 1.2 V
+   * - ``active_current``, 50 MHz, 1.2 V, VDD and VDDC
      - at most 150 uA
-     - 92.0 uA
+     - 99.74 uA
      - tt
      - extracted array
-     - 99.74 uA
    * - ``active_reads``, wrong bits on the reads of that run
      - 0
      - 0
      - tt
      - extracted array
-     - 0
    * - ``sense_offset``, sigma of 30 samples
      - at most 10 mV
      - 5.56 mV
      - ss
      - schematic
-     - no sequencer
    * - ``column_errors``, one column under mismatch, 4 samples
      - 0
      - 0 on every sample
-     - all
+     - all five
      - schematic
-     - no sequencer
    * - ``column_split``, split at SAE less that sample's offset
      - at least 30 mV
      - 1011.8 mV
      - fs
      - schematic
-     - no sequencer
 
-The unselected wordlines rise to 4.2 to 4.6% of VDD on the extracted array,
-against 1.1 to 1.6% with the estimated wire loads, because each wordline
-couples to its neighbours. The column bench fires SAE after the low bitline
-has fully discharged, so its split is close to the full swing on every sample.
+The unselected wordlines rise to about 4 to 5% of VDD on the extracted array,
+because each wordline couples to its neighbours. The bitlines are split by
+about 1 V when SAE fires, since the delay chain waits for a nearly full swing.
 The active current includes the VDDC current.
 
 4.3 Sleep and wake
 ------------------
 
 The sleep and wake figures are given in the following table. The sleep
-current is the VDD current and includes the output isolation gates. The
-sequencer on VDDC is excluded, as the specification requires.
+current is the VDD current and includes the output isolation gates and the
+buffer that drives ISO, which sits on VDD. The sequencer and its clock buffer
+on VDDC are excluded, as the specification requires. Every figure comes from
+the extracted array.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - CI-A
-     - Corner
-     - CI-S
+     - CI-1
+     - Worst at
    * - ``function_tt``, ``function``, wrong bits after sleep and wake
      - 0
      - 0 at every corner
-     - all
-     - 0 at every corner
-   * - ``sleep_current``, 1.32 V, 105 C
+     - all five
+   * - ``sleep_current``, 1.32 V, 105 C, isolation and its driver included
      - at most 1.5 uA
-     - 0.802 uA
+     - 0.8528 uA
      - ff
-     - 0.8023 uA
    * - ``sleep_current_clocked``, the same with CLK running
      - at most 1.5 uA
-     - not run
+     - 0.8530 uA, VDDC 9.76 uA
      - ff
-     - 0.8026 uA, VDDC 9.81 uA
-   * - VDDC current in sleep, CLK held (``sleep`` bench,
-       ``vddc_current_ua``)
+   * - VDDC current in sleep, CLK held (``sleep`` bench, ``vddc_current_ua``)
      - none
-     - nothing on VDDC
+     - 0.487 uA
      - ff
-     - 0.537 uA
    * - ``wake_time``, wake request to first correct read
      - at most 100 ns
-     - 72.7 ns
+     - 83.43 ns
      - ss
-     - 72.73 ns
    * - ``output_cleared``, highest Q from READY to the first read
      - at most 10% of VDD
-     - 0.003%
+     - 0.0046%
      - ff
-     - 0.0046% (ff)
    * - ``wake_rail_held``, VDDA at the request against the start
      - at most 10 mV
-     - 0.014 mV
+     - 0.0185 mV
      - tt
-     - 0.0137 mV (tt)
    * - ``wake_rail_ready``, VDDA where READY rises
      - at least 95% of VDD
-     - 99.98%
+     - 100.13%
      - ss
-     - 100.1%
    * - ``wake_rail_recovery``, VDDA 20 ns after HDRA turns on
      - at least 95% of VDD
-     - 100.0%
+     - 100.13%
      - ss
-     - 100.1%
    * - ``rail_drop_retention``, VDD less VDDA at the wake request
      - at least 0.3 V
-     - 0.395 V
+     - 0.3951 V
      - tt
-     - 0.3951 V (tt)
    * - ``rail_drop_wake``, the same in the wake bench
      - at least 0.3 V
-     - 0.395 V
+     - 0.3951 V
      - tt
-     - 0.3951 V (tt)
 
-Every figure in this table comes from the extracted array. The wake request
-is the falling edge of SLEEP, 1 ns after a falling CLK edge. In CI-A the
-testbench counted the same two wake edges as the sequencer, so a header at a
-tenth of its width still restored VDDA before READY rose. The row
-``wake_rail_recovery`` holds HDRA to its own sizing rule, and the planted
-narrow header fails it at 88.8%.
+The wake request is the falling edge of SLEEP, launched 0.3 ns after a rising
+CLK edge as a register of the chip would launch it, so the wake counts four
+periods from the request (Section 3.2). The sleep bench judges its
+equilibrium by the drift of VDDA and VDDP alone (under 1 mV/us over the
+second half of a 1 us hold) and prints the clamp and HDRA currents that feed
+VDDA beside it. The array's own current is not probed, because the array is
+simulated from its extraction.
 
 The wake sequence at ss is shown in the following figure, which
 ``python3 doc/plot_datasheet.py RUN --only wake`` draws from the waveforms
@@ -463,8 +427,9 @@ that the wake run writes to ``wake_waves.txt`` in its folder.
 ----------------------------------
 
 The retention rail V_ret at each corner's own supply and temperature is given
-in the following table, from CI-A. The sleep bench holds the extracted array,
-and the icrit bench holds the schematic array with its nominal devices.
+in the following table. The sleep bench holds the extracted array with the
+whole macro, and the icrit bench the schematic array with its nominal devices
+and the bitline periphery.
 
 .. list-table::
    :header-rows: 1
@@ -475,64 +440,59 @@ and the icrit bench holds the schematic array with its nominal devices.
      - VDD less V_ret, ``retention_drop`` (V)
      - Critical current, nominal cell (nA)
    * - tt, 1.20 V, 27 C
-     - 0.805
-     - 0.804
-     - 0.396
+     - 0.8049
+     - 0.8040
+     - 0.3960
      - 2810
    * - ss, 1.08 V, -40 C
-     - 0.667
-     - 0.663
-     - 0.417
+     - 0.6671
+     - 0.6631
+     - 0.4169
      - 800
    * - ff, 1.32 V, 105 C
-     - 0.779
-     - 0.779
-     - 0.541
+     - 0.7791
+     - 0.7789
+     - 0.5411
      - 3044
    * - sf, 1.08 V, -40 C
-     - 0.654
-     - 0.648
-     - 0.432
+     - 0.6539
+     - 0.6483
+     - 0.4317
      - 1611
    * - fs, 1.08 V, 105 C
-     - 0.637
-     - 0.637
-     - 0.443
+     - 0.6370
+     - 0.6370
+     - 0.4430
      - 918
-
-With the sequencer's gates in the macro, CI-S gives the same sleep rail at every corner (tt 0.8049, ss 0.6671, ff 0.7791, sf 0.6539, fs 0.6370 V), since the gates sit on VDDC and the sleep deck starts them in SLEEP.
 
 The sleep bench's rail (row ``sleep_rail``) is shown over the corners in the
 following figure, made by ``python3 doc/plot_datasheet.py RUN --only vret``
-from the ``spec/values.csv`` of CI-A.
+from the ``spec/values.csv`` of CI-1.
 
 .. image:: vret_corners.png
    :alt: retention rail in sleep at the five corners
 
-On the schematic array both benches agree within 0.16 mV at every corner
-(``signoff sim signoff/tyrsleepram.toml sleep --corner C --schematic`` with
-the decks built by ``make netlists ARRAY=schematic``: tt 0.8040, ss 0.6631, ff
-0.7790, sf 0.6483, fs 0.6370 V). The extracted array sits 4.0 mV higher at ss
-and 5.6 mV higher at sf, both at -40 C, and within 1 mV at the other corners,
-which gives the cells more margin than the icrit bench shows.
+The extracted array sits a few millivolts above the schematic array at -40 C
+(4.0 mV at ss and 5.6 mV at sf in a run of the sleep bench on both, design
+failure 10), which gives the cells more margin than the icrit bench shows.
 
 4.5 Critical current and critical time
 --------------------------------------
 
 The critical current is the smaller N-curve peak of one cell on the rail that
-the clamp sets for a sleeping array at the same corner. The icrit bench holds
-the whole array netlist, dummy rows included, with every column loaded as the
-sleeping macro loads it. Each peak found on a 33-point sweep is measured again
-on a dense 13-point sweep around it before Newton iteration on the spline's
-slope. On the nominal cell the dense peaks differ from a 1,000-point sweep by
-at most 0.002%, where the 33-point spline alone read the high peak at ss 5.71%
-high (``python3 benches/icrit.py --reference 1000`` under the sign-off
-environment of the corner, on the array before its dummy cells were tied off).
+the clamp sets for a sleeping array at the same corner. The icrit bench finds
+the rail from the whole array netlist, dummy rows included, with every column
+loaded as the sleeping macro loads it. It then copies the probe cell's own
+mismatch draw onto a small deck that holds the cell alone on that rail, where
+each peak found on a 33-point sweep is measured again on a dense 13-point
+sweep around it before Newton iteration on the spline's slope. The refined
+peaks lie within 0.002% of a 1,000-point sweep, and within 0.004% of the
+figures that the whole array deck gave on the same samples.
 
 The critical current over the 100 fixed-seed mismatch samples of each corner
-is given in the following table, at 1.08 V, from CI-A on the schematic. The
-rail moves with the mismatch of the clamp and of every cell of the array. The
-limit is at least 50 nA on every sample.
+is given in the following table, at 1.08 V, on the schematic. The rail moves
+with the mismatch of the clamp and of every cell of the array. The limit is
+at least 50 nA on every sample.
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +507,7 @@ limit is at least 50 nA on every sample.
      - 0.693 to 0.717
      - 1474
      - 1687
-     - 97
+     - 96
      - 2053
    * - ss
      - 0.655 to 0.673
@@ -559,7 +519,7 @@ limit is at least 50 nA on every sample.
      - 0.570 to 0.594
      - 1101
      - 1251
-     - 71
+     - 70
      - 1522
    * - sf
      - 0.639 to 0.659
@@ -568,16 +528,15 @@ limit is at least 50 nA on every sample.
      - 113
      - 2001
    * - fs
-     - 0.619 to 0.644
+     - 0.619 to 0.643
      - 754
      - 876
      - 60
      - 1101
 
-The smallest sample, 628 nA at ss (sample 68), is 12.6 times the limit and
-lies 2.4 sigmas below its corner's mean. The samples are shown in the
-following figure, made by ``python3 doc/plot_datasheet.py RUN --only icrit``
-from the ``spec/values.csv`` of CI-A.
+The smallest sample, 628 nA (ss, sample 68), is 12.6 times the limit. The
+samples are shown in the following figure, made by ``python3
+doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-1.
 
 .. image:: icrit_distribution.png
    :alt: critical current of 100 mismatch samples at each corner with the 50 nA limit
@@ -585,16 +544,22 @@ from the ``spec/values.csv`` of CI-A.
 The N-curves of the nominal cell at each corner's own supply are shown in the
 following figure. It was made by ``python3 doc/plot_ncurve.py doc/ncurve.png
 CORNER=FOLDER ...`` from the ``ncurve.txt`` and ``command.log`` that each
-nominal icrit run of CI-A left in its folder.
+nominal icrit run left in its folder, in a CI run of commit 8cd9060 on the
+same cell and rail.
 
 .. image:: ncurve.png
    :alt: N-curves of the nominal cell on the retention rail at the five corners
 
 The critical time is the time for a pulse of twice the critical current to
-carry the cell across its separatrix. It is 0.560 ns at tt, on the 0.804 V
-rail of 1.2 V (row ``critical_time_stretch``, CI-A, schematic), and misses the
-1 ns stretch goal. The tcrit bench runs the nominal cell alone, so the
-critical time has no mismatch distribution.
+carry the cell across its separatrix. It is taken on the drawn cell: one inner
+cell cut out of the extracted array with its wiring capacitance, its
+neighbours held at their sleeping voltages. It is 0.869 ns at tt on the
+0.805 V rail of 1.2 V (row ``critical_time_stretch``, CI-1), against
+0.560 ns for the schematic cell, and misses the 1 ns stretch goal. The pulse
+run once inside the whole extracted array crossed at 0.8684 ns against
+0.8686 ns for the cut-out cell (a run at tt outside CI). The critical time
+has no mismatch distribution, because the separatrix is traced on nominal
+devices.
 
 4.6 Planted faults
 ------------------
@@ -602,7 +567,7 @@ critical time has no mismatch distribution.
 Each planted fault is a deliberate test patch in ``tests/faults/``, which
 ``signoff run`` applies to a copy of the project. The faults are listed in the
 following table with the row that caught each, the figure under the fault and
-the run time.
+the run time, from CI-1.
 
 .. list-table::
    :header-rows: 1
@@ -613,163 +578,371 @@ the run time.
      - Run time
    * - One clamp diode shorted (``clamp_diode_shorted.patch``)
      - ``retention_drop``
-     - 0.215 V at tt, all five corners under 0.3 V (CI-A)
-     - 17 s
+     - 0.215 V at tt, all five corners under 0.3 V
+     - 27 s
    * - The same patch on the model bench (``clamp_diode_shorted_model``)
      - ``model_rail_drop``
-     - 0.215 V at tt, model V_ret 0.985 V against 0.804 V (CI-S)
-     - 402 s
+     - 0.215 V at tt, model V_RET 0.985 V against 0.804 V
+     - 229 s
+   * - The model's read three times slower (``model_access_slow.patch``)
+     - ``wake_uncounted_agreement_tt``
+     - 191.8% at tt
+     - 242 s
    * - HDRA at a tenth of its width (``header_array_narrow.patch``)
      - ``wake_rail_recovery``
-     - 88.8% at ss (CI-A)
-     - 238 s
+     - 88.9% at ss
+     - 334 s
    * - One bitline contact left out of the cell
        (``array_bitline_contact.patch``)
      - LVS of ``signoff/array.toml``
-     - BLB0 to BLB15 each lack 16 access devices (CI-A)
+     - LVS mismatch
      - 5 s
    * - ISO released one edge before the wake count ends
        (``seq_iso_early.patch``)
      - ``sequencer_bench``
-     - 17 failed checks (CI-S)
-     - 1 s
+     - 17 failed checks
+     - under 1 s
+
+Under the slow-access fault the specification's ``model_wake_agreement``
+still reads 5.98% at tt, inside its 20%, which is why the uncounted
+part has a row of its own.
+
+4.7 Timing at the slow corner
+-----------------------------
+
+The timing of the inputs and of CLK at ss, 1.08 V, is given in the following
+table. Each figure was bisected by ``benches/timing.py`` (``make timing``) on
+macro transients with the extracted array and the sequencer's gates, at the
+macro's pins after the bench's kit buffers, and is the passing value nearest
+the boundary. Setup and hold were taken on a 10 ns clock, every other figure
+on the clock it names. A setup figure is the time before the rising CLK edge
+at which the input reaches its new value, and a hold figure the time after the
+edge at which it may leave it, so a negative figure means that the input may
+change that long after (setup) or before (hold) the edge. The resolution is
+50 ps at -40 C and 100 ps at 105 C. These runs were made outside CI on the
+code of commit 72065e3, the -40 C figures before the operating-point settings
+of design failure 17 were added, which change no figure of a transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C (ns)
+     - 105 C (ns)
+   * - Setup of CS
+     - 0.068
+     - 0.070
+   * - Hold of CS
+     - 0.041
+     - 0.039
+   * - Setup of A
+     - -0.030
+     - -0.033
+   * - Hold of A
+     - 0.140
+     - 0.133
+   * - Setup of D
+     - -0.037
+     - -0.033
+   * - Hold of D
+     - 0.134
+     - 0.133
+   * - Setup of WE
+     - -0.030
+     - -0.028
+   * - Hold of WE
+     - 0.140
+     - 0.138
+   * - Setup of SLEEP
+     - 0.359
+     - 0.359
+   * - Hold of SLEEP
+     - -0.003
+     - -0.005
+   * - Least CLK high time
+     - 2.405
+     - 2.904
+   * - Least CLK low time
+     - 1.295
+     - 1.296
+   * - Shortest CLK period at 50% duty
+     - 4.79
+     - 5.69
+
+The CLK high time is set by the sense enable, which fires only if CLK stays
+high through the delay chain, and it sets the shortest period. At 50 MHz the
+high time of 10 ns is 3.4 times the least. The largest hold time, 0.14 ns,
+lies inside the 0.3 ns after the edge at which the benches change their
+inputs, and a register of the chip launching SLEEP (clock to output about
+0.2 to 0.4 ns in the kit's Liberty) meets the hold of SLEEP.
+
+4.8 Reset during a write
+------------------------
+
+RST_N is asynchronous. Asserted in a write, it sets the sequencer to WAKE at
+once, ISO rises and the wordline clamps pull the wordline down. The run of
+``benches/timing.py reset`` at ss, -40 C, and at tt drops RST_N 2.0 ns after
+the rising edge of a write, after the wordline has risen, and reads the word
+after the macro has woken from the reset. Its events are given in the
+following table, in ns after the write's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - ss, -40 C
+     - tt
+   * - Wordline at 50%
+     - 1.44
+     - 0.90
+   * - RST_N falls
+     - 2.04
+     - 2.03
+   * - ISO rises
+     - 2.77
+     - 2.49
+   * - Wordline falls
+     - 2.92
+     - 2.57
+   * - Word read after wake
+     - new data in all 16 bits
+     - new data in all 16 bits
+
+The wordline was up for about 1.5 ns before the clamps pulled it down, which
+finished the write, and the other words were not disturbed. A reset that
+falls closer to the rise of the wordline was not run, so a word written in the
+cycle in which RST_N is asserted must be taken as unknown unless RST_N falls
+at least 2 ns after the edge.
 
 5 Real-number model
 ===================
 
 The model ``rtl/tyrsleepram_model.sv`` is the macro's view for chip
 simulation. It contains the sequencer's own RTL and carries VDDA and VDDP as
-reals. In sleep VDDA relaxes towards V_ret, and on wake each rail recovers
-with its own time constant. Every word is lost once VDDA falls below the hold
-voltage, and a read on a rail short of 95% of VDD returns unknown bits.
+reals. Each rail follows one exponential from its last header change, towards
+V_RET (VDDA) or V_SLEEP_P (VDDP) with the sleep time constants, and towards
+VDD with the recovery time constants. Every word is lost when VDDA at wake has
+fallen below V_HOLD, and a read on a rail short of 95% of VDD, the wake
+count's sizing rule, returns unknown bits. The supply current is I_SLEEP
+asleep, I_ACTIVE in a cycle with an access and I_IDLE otherwise.
 
-The model bench (``benches/model.py``) feeds the model from three block
-simulations at its own corner: the sleeping array on its clamp (V_ret), the
-core with its headers turned on from sleep equilibrium (the recovery time
-constants and the sleep current) and one macro transient (wake, access time
-and active current). The model then runs in Icarus on the wake timing of the
-macro run. The parameters that CI-S gives the model are listed in the
-following table. The core sleep current is that of the array, clamp, headers
-and periphery before the headers switch on, without the output isolation and
-the sequencer.
+The model bench (``benches/model.py``) feeds the model from block simulations
+at its own corner, none of which is the transistor run that the model is
+compared with. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - V_RET
+     - the sleeping array on its clamp and HDRA, with the bitline periphery
+       (the icrit bench's rail deck)
+   * - V_HOLD
+     - 100 fixed-seed mismatch samples of the cell on one held rail, each
+       forced by its own source; the rail at which the worst sample's
+       critical current falls to 50 nA, bisected to 1 mV
+   * - TAU_SLEEP_A, TAU_SLEEP_P, V_SLEEP_P, TAU_A, TAU_P
+     - the core from the awake state, headers turned off and the rails
+       settling for 10 ms, then turned on again
+   * - I_SLEEP
+     - the whole macro held asleep, VDD current with the isolation and its
+       driver, VDDC excluded
+   * - T_ACCESS, I_ACTIVE, I_IDLE
+     - the macro awake with a write and a read that toggles all 16 Q bits;
+       I_IDLE before the first edge, with CLK stopped
+
+The parameters from CI-1 are listed in the following table. Times are in ns
+(TAU_SLEEP_A in us), currents in uA.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - V_ret (V)
-     - VDDA time constant (ns)
-     - VDDP time constant (ns)
-     - Access (ns)
-     - Core sleep current (nA)
-     - Active current (uA)
+     - V_RET (V)
+     - V_HOLD (V)
+     - TAU_A
+     - TAU_P
+     - TAU_SLEEP_A (us)
+     - TAU_SLEEP_P
+     - T_ACCESS
+     - I_SLEEP
+     - I_IDLE
+     - I_ACTIVE
    * - tt
      - 0.8040
-     - 1.905
-     - 2.299
-     - 2.499
-     - 3.666
-     - 98.13
+     - 0.4193
+     - 2.024
+     - 2.418
+     - 60.42
+     - 37.17
+     - 2.496
+     - 0.007989
+     - 0.1276
+     - 99.70
    * - ss
      - 0.6631
-     - 2.442
-     - 3.235
-     - 3.635
-     - 0.0663
-     - 83.55
+     - 0.5407
+     - 2.592
+     - 3.387
+     - 1637
+     - 55.47
+     - 3.634
+     - 0.0003715
+     - 0.01065
+     - 84.53
    * - ff
      - 0.7789
-     - 1.691
-     - 1.950
-     - 2.060
-     - 633.3
-     - 121.8
+     - 0.2868
+     - 1.792
+     - 2.051
+     - 0.581
+     - 29.48
+     - 2.059
+     - 0.8527
+     - 4.244
+     - 123.88
    * - sf
      - 0.6483
-     - 2.010
-     - 2.843
-     - 2.875
-     - 0.385
-     - 86.22
+     - 0.5034
+     - 2.140
+     - 2.973
+     - 506.4
+     - 48.31
+     - 2.874
+     - 0.001443
+     - 0.0309
+     - 87.63
    * - fs
      - 0.6370
-     - 2.718
-     - 2.878
-     - 3.360
-     - 170.1
-     - 89.41
+     - 0.4010
+     - 2.850
+     - 3.011
+     - 1.678
+     - 44.23
+     - 3.358
+     - 0.1913
+     - 0.7678
+     - 90.89
 
-The model is compared with the transistors on wake time. The comparison is
-given in the following table. The limit of ``model_wake_agreement`` is 20% at
-every corner.
+V_HOLD comes from 100 draws in one deck with one seed, not from the 100 seeds
+of the ``critical_current`` row, so it is the same kind of figure but not the
+same samples. The parameter sets are written to the generated file
+``rtl/tyrsleepram_corners.svh`` by ``rtl/gen_corners.py`` from the run folders
+of CI-1, so that a chip simulation picks a corner without ngspice, for example
+``tyrsleepram_model #(`TYRSLEEPRAM_SS) ram (...)``.
+
+The model is compared with a transistor wake on the wake bench's timing,
+stopped after the first correct read, at every corner. The comparison is given
+in the following table. The counted part of the wake runs from the request to
+the edge of the first correct read, the same in model and transistors by
+construction, so the rows ``wake_uncounted_agreement`` (at most 20%) and
+``ready_rail_agreement`` (VDDA where READY rises, at most 2%) hold what is not
+counted, beside the specification's ``model_wake_agreement`` (at most 20%).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model wake (ns)
-     - Transistor wake (ns)
+     - Wake, model / transistors (ns)
      - ``model_wake_agreement`` (%)
+     - Uncounted part, model / transistors (ns)
+     - ``wake_uncounted_agreement`` (%)
+     - ``ready_rail_agreement`` (%)
    * - tt
-     - 71.50
-     - 71.57
-     - 0.0930
+     - 82.196 / 82.265
+     - 0.084
+     - 2.496 / 2.565
+     - 2.71
+     - 0.116
    * - ss
-     - 72.64
-     - 72.73
-     - 0.1270
+     - 83.334 / 83.428
+     - 0.112
+     - 3.634 / 3.728
+     - 2.51
+     - 0.129
    * - ff
-     - 71.06
-     - 71.10
-     - 0.0600
+     - 81.759 / 81.803
+     - 0.053
+     - 2.059 / 2.103
+     - 2.07
+     - 0.067
    * - sf
-     - 71.88
-     - 71.94
-     - 0.0840
+     - 82.574 / 82.636
+     - 0.075
+     - 2.874 / 2.936
+     - 2.10
+     - 0.132
    * - fs
-     - 72.36
-     - 72.42
-     - 0.0880
+     - 83.059 / 83.123
+     - 0.077
+     - 3.359 / 3.423
+     - 1.88
+     - 0.093
 
 The model's own rail is held to a drop of at least 0.3 V below VDD at tt by
-the row ``model_rail_drop``, which the shorted-clamp fault must fail.
-
-In CI-S the row reads 0.396 V at tt, from a model V_ret of 0.804 V. Under the shorted clamp diode the model's V_ret moves to 0.985 V and the row reads 0.215 V, so the fault is caught (Section 4.6).
+the row ``model_rail_drop``, 0.396 V V in CI-1, which the shorted-clamp
+fault must fail. The planted slow-access fault (``model_access_slow.patch``,
+the model's read three times slower) is aimed at the copy of
+``wake_uncounted_agreement`` at tt (Section 4.6).
 
 6 Sequencer
 ===========
 
 The sequencer ``rtl/tyrsleep_seq.sv`` goes through the kit's stock OpenROAD
-flow on sg13g2_stdcell by one script (``flow/seq_flow.py``). The die is
-120 um by 120 um with a core of 70 um by 70 um at a placement density of 0.5,
-because the stock power grid needs a core over 54 um wide, far more than the
-logic takes. Timing is taken at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) Liberty corners with a 5% derate. The same RTL is mapped by Yosys to
-kit standard cells, which every macro deck simulates on VDDC. The results of
-CI-S are given in the following table.
+flow on sg13g2_stdcell by one script (``flow/seq_flow.py``). The core is sized
+from the synthesised cell area at a utilisation of 40%, with a 10 um margin
+for the power ring. The stock power grid needs a core over 54 um wide, so the
+flow uses the project's own grid (``flow/pdn.tcl``) with the same layers and
+connections, a 2.2 um ring and straps every 20 um. Timing is taken at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5%
+derate. The same RTL is mapped by Yosys to kit standard cells, which every
+macro deck simulates on VDDC.
+
+The floorplan figures of a run of ``flow/seq_flow.py`` on commit 72065e3
+(outside CI, through ``signoff sim signoff/tyrsleepram.toml seq_flow``) are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Die
+     - 58.3 um by 58.3 um (3396 um2)
+   * - Core
+     - 37.9 um by 34.0 um (1290 um2)
+   * - Synthesised cells at floorplan
+     - 586 um2, 45.4% of the core
+   * - Placed logic after clock tree and repair
+     - 622 um2 (48%), of which about 368 um2 are timing-repair buffers
+   * - Placed cells with fill
+     - 956 um2 (74%)
+
+The rows of the sequencer from CI-1 are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - CI-S
+     - CI-1
    * - ``sequencer_bench``, failed checks of the self-checking bench around
        the model
      - 0
-     - 0 checks
+     - 0 failed
    * - ``sequencer_reset``, outputs unknown after reset in Icarus
      - 0
-     - 0 outputs
+     - 0 unknown
    * - ``sequencer_route``, violations after detailed routing
      - 0
-     - 0 violations
+     - 0
    * - ``sequencer_slack_slow``, worst setup or hold slack, slow corner
      - at least 0 ns
-     - 0.7298 ns
+     - 0.8968 ns
    * - ``sequencer_slack_fast``, worst setup or hold slack, fast corner
      - at least 0 ns
-     - 0.2289 ns
+     - 0.3172 ns
 
 7 Layout and area
 =================
@@ -818,7 +991,7 @@ The layout is shown in the following figure, made by
 
 The array passes the kit's DRC deck with no error and matches
 ``spice/array.sp`` in LVS (1944 devices and 50 ports), both in ``signoff run
-signoff/array.toml`` of CI-A. Two of the kit's rules are also measured by the
+signoff/array.toml`` of CI-1. Two of the kit's rules are also measured by the
 project's own script ``layout/rules.py`` (``make rules``). The margins are
 given in the following table.
 
@@ -839,7 +1012,7 @@ given in the following table.
 The worst N+ point lies 1.26 um from a tie, because every cell carries one.
 The tightest wide-line space is on Metal1 at the array's edge. The extracted
 bitline, one column with its 16 access devices, is 7.50 fF at ss (row
-``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-A), a third of
+``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-1), a third of
 what the read-access budget allows.
 
 7.2 Area
@@ -862,7 +1035,7 @@ table, each marked drawn or estimated.
    * - Array with its dummy ring and edge rails (``array.area_um2``)
      - 2120.4
      - 8.28
-     - drawn, ``signoff/array.toml`` in CI-A
+     - drawn, ``signoff/array.toml`` in CI-1
    * - Periphery, headers and clamp, cell area before routing
      - 3448
      - 13.5
@@ -871,10 +1044,10 @@ table, each marked drawn or estimated.
      - 5568
      - 21.8
      - estimated
-   * - Sequencer
-     - 940
+   * - Sequencer, placed cells with fill (die 3396 um2)
+     - 956
      -
-     - placed in the flow, CI-S
+     - placed in the flow (Section 6)
 
 The periphery estimate is the sum of three parts, given in the following
 table. The kit's standard cells (control, decoder and output isolation) count
@@ -979,15 +1152,16 @@ ss and ff and are typical on sf and fs.
 Each block's shortest bench was also run once, outside CI, at the crossings
 of the specification's ranges that these corners leave out. The crossings are
 named in ``crossings/crossings.toml``, and ``make crossings`` runs them. The
-column and sense figures were made by ``make crossings
-CROSSING_BENCHES="column sense"`` and the icrit and wake figures by ``make
-crossings CROSSING_BENCHES="icrit"``, and the wake figures by ``make
-crossings CROSSING_BENCHES="wake"`` after CI-S, with the extracted array and
-the sequencer's gates in the macro. The results are given in the following
-table. The critical current and rail drop are those of
-the nominal cell at the crossing's own supply, the column figures come from 4
-fixed-seed samples (errors, and the least margin of the split at SAE over that
-sample's own offset), and the offset sigma comes from 30 samples.
+figures in the following table were made by ``make crossings`` with
+``CROSSING_BENCHES`` set to ``"column sense"``, ``"icrit"`` and ``"wake"`` on
+commit cd03b3f, before this datasheet's changes. The wake figures therefore
+have SLEEP launched 1 ns after a falling edge, which is about 10.7 ns
+shorter than the register launch of Section 3.2 (83.4 ns at ss in CI-1
+against 72.7 ns). The crossings were not run again on commit 72065e3. The
+critical current and rail drop are those of the nominal cell at the
+crossing's own supply, the column figures come from 4 fixed-seed samples
+(errors, and the least margin of the split at SAE over that sample's own
+offset), and the offset sigma comes from 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -1063,18 +1237,23 @@ crossing comes to a row's limit (0.3 V). The wake deck at ss_passives_fast
 stopped with "timestep too small" at 132.9 ns, during the first read after
 wake. Run alone with a 50 ps step limit, a reltol of 1e-4, a trtol of 1 or
 the trapezoidal method, the same deck runs through with a wake of 72.6 to
-72.7 ns and every wake row met (design failure 15). The committed deck does
-not finish there, so that crossing stands in ``signoff/pending``.
+72.7 ns and every wake row met (design failure 15). The committed deck still
+stops there at 132.9 ns (design failure 16), so that crossing stands in
+``signoff/pending``.
 
 9 Simulation time
 =================
 
-The time of each bench of ``signoff/tyrsleepram.toml`` in CI-S, summed over
-its runs, is given in the following table. Every run is one single-threaded
-process, so the times are taken from the start and end times of each run's
-files and stand for CPU time. CI-S took 60 minutes 23 seconds of wall time and
-421 CPU-minutes on 8 cores. The specification rows took 53.5 minutes and the
-four planted faults, which sign-off runs after them, 6.7 minutes. The two
+The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-1, summed over
+its runs, is given in the following table. Each run's time is taken from
+the start and end times of its files, and for the model bench, which runs two
+simulations at once, from those of each simulation. A run that shared a core
+with another is counted at its wall time, so the table's total of 401.6
+minutes is above the 370 CPU-minutes (367 user, 3 system) that ``.ci/run``
+measured for the whole of CI-1 and prints at its end. CI-1 took 52 minutes
+21 seconds of wall time on 8 cores, of which the specification rows took
+46.6 minutes and the five planted faults, which sign-off runs after them,
+5.6 minutes. The two
 configurations run side by side, and ``signoff/array.toml`` (DRC, LVS,
 extraction, its bitline row and its fault) finished within the first minutes.
 
@@ -1087,81 +1266,86 @@ extraction, its bitline row and its fault) finished within the first minutes.
      - Longest run (min)
    * - rw
      - 6
-     - 148.8
-     - 26.4
+     - 155.5
+     - 26.5
    * - retention
      - 5
-     - 85.4
-     - 18.0
+     - 62.0
+     - 13.0
    * - icrit
      - 505
-     - 80.8
-     - 0.2
+     - 47.5
+     - 0.13
    * - model
      - 5
-     - 37.2
-     - 7.7
+     - 47.6
+     - 10.5
    * - wake
      - 5
-     - 29.8
-     - 6.2
+     - 30.3
+     - 7.7
    * - column
      - 20
-     - 11.3
+     - 10.4
      - 0.6
    * - sense
      - 150
-     - 7.4
-     - 0.1
+     - 9.4
+     - 0.11
    * - power
      - 1
-     - 6.3
-     - 6.3
+     - 6.5
+     - 6.5
    * - sleep
      - 5
-     - 5.3
-     - 1.3
+     - 6.7
+     - 1.6
    * - sleep_clock
      - 1
-     - 4.9
-     - 4.9
-   * - seq_flow
-     - 1
-     - 0.8
-     - 0.8
+     - 2.8
+     - 2.8
    * - tcrit
      - 1
-     - 0.5
-     - 0.5
+     - 0.7
+     - 0.7
+   * - seq_flow
+     - 1
+     - 1.3
+     - 1.3
    * - seq_bench, seq_reset
      - 2
      - under 0.1
      - under 0.1
    * - planted faults
-     - 4
-     - 12.3
-     - 6.7
+     - 5
+     - 20.9
+     - 7.6
    * - Total
      -
-     - 430.7
+     - 401.6
      -
 
-Against CI-A (46 minutes 26 seconds, 337 CPU-minutes) the sequencer's gates
-made every macro run 10 to 30% longer (rw 148.8 against 132.7 minutes,
-retention 85.4 against 70.2, wake 29.8 against 21.7), and the model bench,
-the clocked sleep run and the fault on the model added 49 CPU-minutes. The
-100 ps step limit that the macro decks need sets most of the cost (design
-failure 11). CI-S is over the plan's 45-minute ceiling and the
-specification's 30-minute aim, and this stands in ``signoff/pending`` as
-``ci_time``. CI-S2, on the same circuits, took 58 minutes 25 seconds.
+Against the CI run of commit 8cd9060 (60 minutes 23 seconds, 421
+CPU-minutes), the retention bench fell from 85.4 to 62.0 minutes, because its
+entry run writes two words over a held pattern in place of sixteen, and icrit
+from 80.8 to 47.5 minutes, because it sweeps a small deck that carries the
+probe cell's own draw. The clocked sleep run, with six edges in place of
+twelve, fell from 4.9 to 2.8 minutes. The operating points take about half
+their former time (design failure 17), but rw, with 66 clocked cycles a run,
+did not fall (155.5 against 148.8 minutes, six runs side by side on 8 cores).
+The model bench now runs six block simulations and its own transistor wake
+at every corner (47.6 against 37.2 minutes), and a fifth fault reruns it at
+tt. The 100 ps step limit still sets most of the cost of the macro decks
+(design failure 16). CI-1 is over the 150 CPU-minutes of the TyrSleepRam architecture, Section
+8.1, and the specification's 30-minute aim, which stands in
+``signoff/pending`` as ``ci_time``.
 
 10 Unmet and open items
 =======================
 
-Every binding row of the specification is met in CI-S, and both
-configurations end SIGNOFF PASS. The items that are not met or not run are
-listed in the following table. Each item of ``signoff/pending`` stands there
-with its reason.
+Every binding row of the specification is met in CI-1. The items that are not
+met or not run are listed in the following table. Each item of
+``signoff/pending`` stands there with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -1169,21 +1353,27 @@ with its reason.
    * - Item
      - State
    * - Stretch row on the sleep current, at most 0.5 uA at ff
-     - missed, 0.802 uA at ff, 1.32 V, 105 C (CI-S)
+     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-1)
    * - Stretch row on the critical time, above 1 ns at tt
-     - missed, 0.560 ns at tt (CI-S)
+     - missed, 0.869 ns at tt on the drawn cell (CI-1)
    * - CI time
-     - 60 minutes 23 seconds in CI-S, against the specification's aim of
-       30 minutes and the ceiling of 45 minutes in the TyrSleepRam
-       architecture, Section 5.7
+     - 370 CPU-minutes and 52 minutes 21 seconds in CI-1, against 150 CPU-minutes
+       and 30 minutes
+   * - Fixed 100 ps step limit
+     - still needed by the decks that clock the macro, cause not found
+       (design failure 16)
    * - Netlist labels of sign-off's table
      - sign-off marks the rows of the macro benches as schematic although
        they simulate the extracted array (Section 4.1)
    * - Wake crossing at ss with bcs wiring, -40 C
      - the committed deck stops on the time step; with other integration
        settings every wake row is met (Section 8)
+   * - Crossings on the current code
+     - not run again after the register launch of SLEEP (Section 8)
    * - Critical time under mismatch
-     - not run, because tcrit measures the nominal cell alone
-   * - Periphery and sequencer layout
+     - not run, because the separatrix is traced on nominal devices
+   * - Reset during a write, RST_N just after the wordline rises
+     - not run (Section 4.8)
+   * - Periphery and sequencer layout in the macro
      - not drawn, so the periphery area is an estimate and the macro has no
        drawn outline

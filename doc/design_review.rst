@@ -78,8 +78,10 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - VDDA, VDDP and the bitlines start from one DC solution with both
        headers off.
      - ``sleep`` reports ``current_ua`` only where both rails drift by less
-       than 1 mV/us and the current fed into VDDA by clamp and HDRA agrees
-       with the array's own current, summed over its pull-ups, within 5%.
+       than 1 mV/us, and prints the current fed into VDDA by the clamp and
+       HDRA beside it. The array's own current is not compared with it,
+       because the array is simulated from its extraction and its devices
+       are not probed (finding 27).
    * - 8
      - A counted wake cannot catch a narrow header, so a planted header fault
        moves no row.
@@ -335,3 +337,88 @@ each.
        entry moves the model's V_ret from 0.804 to 0.985 V and fails
        ``model_rail_drop`` with 0.215 V (402 s), and the early ISO release
        fails 17 checks of the sequencer bench (1 s).
+
+4 Review of the drawn, sequenced and modelled macro
+===================================================
+
+The macro with its drawn array, sequencer, model and datasheet was reviewed
+by reading its cells, decks, benches, model, flow and datasheet, with
+single-corner runs. Observation 23 came from the plan's review for the
+stretch rows. The findings are listed below with the run that covers each,
+and CI-1 is the CI run that the datasheet names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The cell's long pull-up costs retention margin rather than leakage.
+     - low
+     - Left for the work on the stretch rows, which trades the pull-up for a
+       stronger hold and a lower hot rail.
+     - Not covered yet. It goes with the work that stretches the retention
+       margin, with the column bench at sf checking write margin.
+   * - 24
+     - The critical current is taken on a held rail, while the sleeping
+       array's rail has almost no DC strength (8.4 nA at ss on its own
+       clamp against 800 nA held).
+     - high
+     - Not fixed yet. The rail is to be given DC strength, and a row on the
+       N-curve taken with VDDA on its own clamp added.
+     - Marked for the work on the retention margin. No row covers it in
+       CI-1.
+   * - 25
+     - The model's wake agreement could not fail, since most of the wake is
+       counted edges and the access came from the compared run.
+     - medium
+     - Every model parameter comes from a block simulation other than the
+       compared transistor wake, I_IDLE replaces I_ACTIVE when idle, and the
+       corners' parameter sets are generated into
+       ``rtl/tyrsleepram_corners.svh``.
+     - Rows ``wake_uncounted_agreement`` and ``ready_rail_agreement`` at
+       every corner. The planted ``model_access_slow.patch`` fails the tt
+       copy of the first (datasheet, Section 4.6) while
+       ``model_wake_agreement`` still passes.
+   * - 26
+     - The benches launched SLEEP 1 ns after a falling edge, the most
+       favourable phase.
+     - medium
+     - SLEEP is launched 0.3 ns after a rising edge in the wake, retention
+       and model benches, and the datasheet gives the wake as counted
+       periods plus the access, with the lowest CLK frequency.
+     - ``wake_time`` at ss in CI-1 (datasheet, Sections 3.2 and 4.3).
+   * - 27
+     - Lesser points: the ISO driver was left out of the sleep current, the
+       table claimed a clamp-against-array check that the sleep bench did
+       not make, reset during a write was not run, no timing table, tcrit on
+       the schematic cell, the sequencer's die set by hand, run history in
+       the datasheet.
+     - low
+     - The ISO buffer sits on VDD and counts in ``sleep_current``. The sleep
+       bench's check is stated as it is (drift of the rails, with the clamp
+       and HDRA currents printed; the extracted array's current is not
+       probed), corrected in finding 7 above. A reset during a write was
+       run at ss and tt, and a timing table was bisected at ss
+       (``benches/timing.py``). Tcrit is taken on an inner cell cut out of
+       the extracted array. The flow's core follows the cell area at 40%
+       utilisation. The datasheet carries one run, CI-1.
+     - ``sleep_current`` in CI-1; datasheet Sections 4.5, 4.7, 4.8 and 6.
+       The reset was run only with RST_N 2 ns after the edge.
+   * - 28
+     - Sign-off cost seven CPU-hours, and every step collapse was met by a
+       tighter step or tolerance.
+     - high
+     - The node that ngspice named was shown to be the first node of the
+       matrix (design failure 16), and the collapse was traced to two
+       events. Its cause was not found, so the 100 ps limit stays. The
+       operating points take half their time (design failure 17), and the
+       retention entry, the clocked sleep run and the icrit sweeps are
+       shorter.
+     - CI-1's CPU time per bench in the datasheet, Section 9. Not met:
+       ``ci_time``, ``step_limit`` and ``crossing_wake_ss_bcs`` stand in
+       ``signoff/pending``.

@@ -239,9 +239,12 @@ rise (72 to 76 ns) with each of the following changes on its own: the
 trapezoidal method, abstol 1e-6, itl4 = 30, a 0.5 ohm resistance in series
 with each bench supply, the periphery clock gated low by ISO while VDDP comes
 up, the VDDP decoupling device removed, the 32 extracted devices with every
-terminal on VSS removed, every extracted wiring capacitor removed, and every
-extracted junction area recomputed by the kit. The same deck with the
-schematic array ran past VDDP's rise. A truncation tolerance of trtol = 1
+terminal on VSS removed, all 408 dummy devices removed with their wiring,
+every extracted wiring capacitor removed, every extracted junction area
+recomputed by the kit, and every extracted device turned so that its source
+faces VDDA, VSS or the cell node as in the schematic cell. The same deck with
+the schematic array (``make netlists ARRAY=schematic``) ran through without
+the limit, with a wake of 83.42 ns at 4.0 CPU-minutes. A truncation tolerance of trtol = 1
 carried the whole deck (72.61 ns), but it took 6.6 CPU-minutes for the wake
 deck at tt against 6.0 with the limit and 4.2 without it. The cause was not
 found, so the 100 ps limit stays on the decks that clock the macro, and the

@@ -31,71 +31,74 @@ SystemVerilog (`rtl/tyrsleep_seq.sv`), checked by a self-checking Icarus
 testbench and a reset test, and taken through the kit's stock OpenROAD flow
 by `flow/seq_flow.py`. Its Yosys gate netlist runs inside every macro bench,
 so the whole macro, logic included, is simulated in ngspice at every corner.
-A real-number model (`rtl/tyrsleepram_model.sv`) takes its parameters from
-block simulations at each corner and is compared with the transistors on
-wake-up time. Five planted faults (a shorted clamp diode, caught twice, a
-narrow array header, a missing bitline contact and an early ISO release in
-the sequencer) are caught in CI. Everything not met is listed in
-`signoff/pending`.
+A real-number model (`rtl/tyrsleepram_model.sv`) takes every parameter from a
+block simulation at its corner and is compared with a transistor wake on the
+whole wake time and on the part that is not counted in clock edges. Six
+planted faults are caught in CI. Everything not met is listed in
+`signoff/pending`, among it CI's CPU time and the 100 ps step limit that the
+macro decks still need.
 
 ## Results
 
 All figures below come from one CI run, `.ci/run` on a clean clone of commit
-8cd9060 with an empty HOME, which took 60 minutes 23 seconds on 8 cores and
-ended SIGNOFF PASS on both configurations. A later run on commit cd03b3f
-gave the same figures in 58 minutes 25 seconds. The macro benches (rw, retention,
-sleep, sleep_clock, wake, power and the macro run of model) simulate the
-extracted array inside the schematic periphery, with the sequencer's gates on
-VDDC; icrit, tcrit, column and sense simulate schematics; the model rows come
+72065e3 with an empty HOME, which took 52 minutes 21 seconds and 370 CPU-minutes on
+8 cores and ended SIGNOFF PASS on both configurations. The macro benches (rw,
+retention, sleep, sleep_clock, wake, power and the macro runs of model)
+simulate the extracted array inside the schematic periphery, with the
+sequencer's gates on VDDC. tcrit takes one cell cut out of the extracted
+array, and icrit, column and sense simulate schematics. The model rows come
 from the real-number model. The last column gives the bench and options that
 repeat a figure alone with `signoff sim signoff/tyrsleepram.toml`. The worst
 corner is given where a row runs at several.
 
 | Row | Limit | Result | Worst at | Run (BENCH and options) |
 |---|---|---|---|---|
-| function_tt | 0 bits | 0 bits | tt | `retention --corner tt` |
-| function | 0 bits | 0 bits at every corner | all five | `retention --corner C` |
-| checkerboard | 0 bits | 0 bits at every corner | all five | `rw --corner C --at vdd=1.08` |
-| read_access | 6 ns | 3.63 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
-| read_access_hot | 6 ns | 4.06 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
-| critical_current | 50 nA | 628 nA | ss, -40 C | `icrit --corner C --samples 100 --at vdd=1.08` |
-| sleep_current (isolation included) | 1.5 uA | 0.802 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
-| wake_time | 100 ns | 72.7 ns | ss, -40 C | `wake --corner ss` |
-| active_current (VDD and VDDC) | 150 uA | 99.7 uA | tt, 1.2 V | `power --corner tt` |
-| model_wake_agreement | 20 % | 0.13% | ss | `model --corner C` |
-| sequencer_bench | 0 checks | 0 of 721 failed | | `seq_bench` |
+| function_tt | 0 bits | 0 | tt | `retention --corner tt` |
+| function | 0 bits | 0 at every corner | all five | `retention --corner C` |
+| checkerboard | 0 bits | 0 at every corner | all five | `rw --corner C --at vdd=1.08` |
+| read_access | 6 ns | 3.630 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
+| read_access_hot | 6 ns | 4.056 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
+| critical_current | 50 nA | 628 nA | ss, sample 68 | `icrit --corner C --samples 100 --at vdd=1.08` |
+| sleep_current (isolation and its driver included) | 1.5 uA | 0.8528 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
+| wake_time (SLEEP from a rising edge) | 100 ns | 83.43 ns | ss, -40 C | `wake --corner ss` |
+| active_current (VDD and VDDC) | 150 uA | 99.74 uA | tt, 1.2 V | `power --corner tt` |
+| model_wake_agreement | 20 % | 0.112% | ss | `model --corner C` |
+| sequencer_bench | 0 checks | 0 failed | | `seq_bench` |
 | sequencer_reset | 0 outputs | 0 unknown | | `seq_reset` |
 | sequencer_route | 0 violations | 0 | | `seq_flow` |
-| sequencer_slack_slow | 0 ns | 0.730 ns (hold) | slow Liberty | `seq_flow` |
-| sequencer_slack_fast | 0 ns | 0.229 ns (hold) | fast Liberty | `seq_flow` |
-| sleep_rail (no limit) | | 0.637 to 0.805 V | | `sleep --corner C` |
-| critical_time_stretch | 1 ns (goal) | 0.560 ns, missed | tt | `tcrit --corner tt` |
-| sleep_current_stretch | 0.5 uA (goal) | 0.802 uA, missed | ff | `sleep --corner ff` |
-| retention_drop | 0.3 V | 0.396 V | tt | `icrit --corner C --samples 0` |
-| rail_drop_retention, rail_drop_wake | 0.3 V | 0.395 V | tt | `retention`, `wake --corner C` |
+| sequencer_slack_slow | 0 ns | 0.8968 ns | slow Liberty | `seq_flow` |
+| sequencer_slack_fast | 0 ns | 0.3172 ns | fast Liberty | `seq_flow` |
+| sleep_rail (no limit) | | 0.6370 to 0.8049 V | | `sleep --corner C` |
+| critical_time_stretch | 1 ns (goal) | 0.869 ns, missed | tt | `tcrit --corner tt` |
+| sleep_current_stretch | 0.5 uA (goal) | 0.8528 uA, missed | ff | `sleep --corner ff` |
+| retention_drop | 0.3 V | 0.3960 V | tt | `icrit --corner C --samples 0` |
+| rail_drop_retention, rail_drop_wake | 0.3 V | 0.3951 V | tt | `retention`, `wake --corner C` |
 | model_rail_drop | 0.3 V | 0.396 V | tt | `model --corner tt` |
-| sleep_current_clocked (CLK running) | 1.5 uA | 0.803 uA, VDDC 9.8 uA | ff | `sleep_clock --corner ff` |
-| wake_rail_ready | 95 % | 100.1% | ss | `wake --corner ss` |
-| wake_rail_recovery | 95 % | 100.1% | ss | `wake --corner ss` |
+| wake_uncounted_agreement | 20 % | 2.71% | tt | `model --corner C` |
+| ready_rail_agreement | 2 % | 0.132% | sf | `model --corner C` |
+| sleep_current_clocked (CLK running) | 1.5 uA | 0.8530 uA, VDDC 9.76 uA | ff | `sleep_clock --corner ff` |
+| wake_rail_ready | 95 % | 100.13% | ss | `wake --corner ss` |
+| wake_rail_recovery | 95 % | 100.13% | ss | `wake --corner ss` |
 | unselected_wordline | 10 % | 4.65% | ff | `rw --corner C --at vdd=1.08` |
-| sense_split | 90 mV | 1000 mV | ss, -40 C | `rw --corner C --at vdd=1.08` |
+| sense_split | 90 mV | 1000.0 mV | ss | `rw --corner C --at vdd=1.08` |
 | sense_offset | 10 mV sigma | 5.56 mV | ss | `sense --corner C --samples 30` |
-| column_errors | 0 bits | 0 bits on every sample | all five | `column --corner C --samples 4 --at vdd=1.08` |
+| column_errors | 0 bits | 0 on every sample | all five | `column --corner C --samples 4 --at vdd=1.08` |
 | column_split | 30 mV | 1011.8 mV | fs | `column --corner C --samples 4 --at vdd=1.08` |
-| output_cleared | 10 % | 0.005% | ff | `wake --corner C` |
-| wake_rail_held | 10 mV | 0.014 mV | tt | `wake --corner C` |
-| active_reads | 0 bits | 0 bits | tt | `power --corner tt` |
+| output_cleared | 10 % | 0.0046% | ff | `wake --corner C` |
+| wake_rail_held | 10 mV | 0.0185 mV | tt | `wake --corner C` |
+| active_reads | 0 bits | 0 | tt | `power --corner tt` |
 
 The drawn array passes the kit's DRC and LVS in `signoff run
 signoff/array.toml`, with an area of 2120.4 um2 (dummy ring included) and an
-extracted bitline of 7.50 fF at ss against a 25 fF budget. The five planted
+extracted bitline of 7.50 fF at ss against a 25 fF budget. The six planted
 faults are caught: a shorted clamp diode by `retention_drop` and by
-`model_rail_drop` (the model's V_ret moves from 0.804 to 0.985 V), a narrow
-HDRA by `wake_rail_recovery`, a missing bitline contact by the array's LVS
-and an early ISO release by `sequencer_bench`. CI is over its time aim, which
-stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the
-per-corner figures, the model's parameters, the crossings run outside CI, the
-layout and each bench's CPU time.
+`model_rail_drop`, a model read three times slower by
+`wake_uncounted_agreement_tt`, a narrow HDRA by `wake_rail_recovery`, a
+missing bitline contact by the array's LVS and an early ISO release by
+`sequencer_bench`. CI is over its CPU and time aims, which stand in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the per-corner
+figures, the model's parameters, the timing table, the crossings run outside
+CI, the layout and each bench's CPU time.
 
 ## Set-up
 
@@ -146,6 +149,10 @@ items that all stand in `signoff/pending`.
 
 `make` builds the leaf netlists, the sequencer's gate netlist, the array's
 GDS and the macro decks (into `build/`). `make flow` runs the sequencer's
-flow alone and `make logic` its Icarus benches. The decks name the cell nodes of the extracted array; for a run
+flow alone and `make logic` its Icarus benches. `make timing` bisects the
+timing table of the datasheet at the slow corner (outside CI, about two hours
+on two cores). `python3 rtl/gen_corners.py FOLDER` writes the model's corner
+parameter sets (`rtl/tyrsleepram_corners.svh`) from the model bench's run
+folders, for example `build/signoff/tyrsleepram/spec/model` after a CI run. The decks name the cell nodes of the extracted array; for a run
 with `--schematic`, remove `build/benches` and build them with
 `make netlists ARRAY=schematic`.
