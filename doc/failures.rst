@@ -244,7 +244,12 @@ every extracted wiring capacitor removed, every extracted junction area
 recomputed by the kit, and every extracted device turned so that its source
 faces VDDA, VSS or the cell node as in the schematic cell. The same deck with
 the schematic array (``make netlists ARRAY=schematic``) ran through without
-the limit, with a wake of 83.42 ns at 4.0 CPU-minutes. A truncation tolerance of trtol = 1
+the limit, with a wake of 83.42 ns at 4.0 CPU-minutes. The rw deck without
+the limit ran through at tt, ss, sf, fs and ss at 105 C, but stopped at ff
+(1.08 V, 105 C) at 412.4 ns, again during a read (``signoff sim
+signoff/tyrsleepram.toml rw`` on commit 18faa30 with the limit taken out of
+rw and power). The power deck at tt ran through without it (98.69 against
+99.74 uA). A truncation tolerance of trtol = 1
 carried the whole deck (72.61 ns), but it took 6.6 CPU-minutes for the wake
 deck at tt against 6.0 with the limit and 4.2 without it. The cause was not
 found, so the 100 ps limit stays on the decks that clock the macro, and the
