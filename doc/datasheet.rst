@@ -1253,7 +1253,10 @@ minutes is above the 370 CPU-minutes (367 user, 3 system) that ``.ci/run``
 measured for the whole of CI-1 and prints at its end. CI-1 took 52 minutes
 21 seconds of wall time on 8 cores, of which the specification rows took
 46.6 minutes and the five planted faults, which sign-off runs after them,
-5.6 minutes. The two
+5.6 minutes. A second run of ``.ci/run`` on commit edc2875, whose code differs
+only in documents and a test, gave an identical ``spec/values.csv`` in
+55 minutes 50 seconds and 404 CPU-minutes, so the CPU time varies by about
+10% from run to run on this machine. The two
 configurations run side by side, and ``signoff/array.toml`` (DRC, LVS,
 extraction, its bitline row and its fault) finished within the first minutes.
 
