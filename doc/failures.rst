@@ -270,3 +270,30 @@ singular matrix. Gmin steps of a factor of 100 with up to 100 iterations each
 iterations (29 s against 65 s). The sleep deck at ss with bcs wiring, -40 C,
 gives the same rail (0.66711 V) and sleep current to five digits with the
 new settings, in 59 s against 84 s. Every macro deck now uses them.
+Source stepping in place of gmin stepping took the asleep wake deck's
+operating point at tt in 21 s, but failed on the awake macro, on the sleep
+deck at reltol 1e-4 and on the core at ss, so it was not used. In the icrit
+deck, .ic in place of the cells' nodesets, and noopiter, each converged to a
+wrong state (rail 0.588 and 0.595 V against 0.658 V), so the nodesets stay.
+
+18 Critical time did not settle at the slow corners
+===================================================
+
+When the critical time was moved onto the drawn cell, the bench was also run
+at every corner. At ss it stopped with "a start has not settled within 20n",
+because at -40 C a start near the separatrix takes far longer than 20 ns to
+reach a stable state. The settling and pulse windows now grow fourfold, up to
+5.12 us and 2.56 us, until every start has settled, and the tt windows are
+unchanged. At ss the critical time is then 45.0 ns: the 0.42 fF Q-to-QB
+wiring capacitance of the drawn cell kicks QB 80 mV below VSS, and at -40 C it
+recovers slowly.
+
+19 An address setup test passed without testing the address
+===========================================================
+
+The first setup and hold bisections of A in ``benches/timing.py`` wrote and
+read a pair of words that started with the same data. A run in which every
+access landed on the other word then still read back correctly, so the
+bisection widened on false passes. The other word of each pair now starts
+with its own pattern, a test in ``tests/test_timing.py`` covers it, and the
+setup and hold of A at -40 C were run again.

@@ -400,7 +400,9 @@ def test_draws_read_back_must_match():
 def test_copied_draw_reproduces_the_mismatched_probe(tmp_path, monkeypatch):
     """The probe deck's cell, given the array's draw, carries the array cell's current."""
     monkeypatch.setenv("PDK", "ihp-sg13g2")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's mismatch models cannot be read")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(kit / ".spiceinit", tmp_path)
     header = tmp_path / "header.spice"
     header.write_text(f".lib {kit}/models/cornerMOSlv.lib mos_tt_mismatch\n.option seed=11\n")
