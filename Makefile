@@ -5,7 +5,7 @@
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
-DECKS     := $(addprefix build/benches/,rw.sp sleep.sp sleep_clock.sp wake.sp power.sp)
+DECKS     := $(addprefix build/benches/,sleep.sp sleep_clock.sp wake.sp power.sp)
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

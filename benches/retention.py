@@ -12,31 +12,24 @@ cell lost on the way into sleep stays lost.
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import command as c  # noqa: E402
+import gen_decks  # noqa: E402
 import stimulus as s  # noqa: E402
 
-HOLD = 20e-9
 LATE_WORD = 0
+# the macro's fastest rated clock, as in rw
+PERIOD = gen_decks.RW_PERIOD
 # rw writes every word at every corner, so the entry run starts with the
 # pattern held and writes only its last words, each over its inverse
 WRITTEN_WORDS = 2
 
 
 def fail(message):
-    print(f"retention: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing " + ", ".join(missing))
-    return [os.environ[name] for name in names]
+    c.fail("retention", message)
 
 
 def pattern():
@@ -51,7 +44,7 @@ def entry_start():
 
 def entry_timeline():
     """Power-up, the last words of the checkerboard written, the last write on the SLEEP edge."""
-    timeline = s.Timeline(state="WAKE")
+    timeline = s.Timeline(state="WAKE", period=PERIOD)
     timeline.edge(s.IDLE)
     timeline.edge(s.IDLE, state="ACTIVE")
     for word in range(s.WORDS - WRITTEN_WORDS, s.WORDS - 1):
@@ -65,58 +58,29 @@ def entry_timeline():
     return timeline, off_edge + 5e-9
 
 
-def wake_timeline(registers):
-    timeline = s.Timeline(state="SLEEP", flops=registers)
-    timeline.hold(HOLD)
-    timeline.edge(s.IDLE)
-    restart = timeline.edge(s.IDLE)
-    request = restart + s.SLEEP_LAUNCH
-    timeline.edge(s.IDLE, state="WAKE")
-    timeline.edge(s.IDLE)
-    timeline.edge(s.IDLE, state="ACTIVE")
-    reads = [(timeline.edge(s.access(word)), s.checkerboard(word)) for word in range(s.WORDS)]
-    timeline.edge(s.IDLE)
-    return timeline, request, reads
-
-
 def write_deck(path, title, timeline, extra, save, control, stop, header, netlist, extracted,
                abstol=None):
     text = s.deck(title, timeline, extra, save, control, stop, root=os.getcwd(),
                   array=not extracted, abstol=abstol)
-    title_line, rest = text.split("\n", 1)
-    with open(path, "w") as handle:
-        handle.write(f"{title_line}\n.include {header}\n.include {netlist}\n{rest}")
+    c.write_deck(path, text, header, netlist)
 
 
 def run(folder, deck):
-    log = deck.replace(".sp", ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M):
-        fail(f"ngspice failed on {os.path.basename(deck)}, see {log}")
-    # ngspice only warns on an .ic for a missing node, and the cell would start metastable
-    if re.search(r"non-existent node|no such (node|vector)", text, re.I):
-        fail(f"{os.path.basename(deck)} names a node that the netlist does not have, see {log}")
-    return text
+    return c.run("retention", folder, deck)
 
 
 def figure(text, name):
-    match = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-    if len(match) != 1:
-        fail(f"{name} missing from the simulator output")
-    return float(match[0])
+    return c.figure("retention", text, name)
 
 
 def main():
-    header, netlist, folder = environment()
-    extracted = s.netlist_has_extracted_array(netlist)
+    header, netlist, folder = c.environment("retention")
+    extracted = c.extracted(netlist)
 
     # entry into sleep
     timeline, stop = entry_timeline()
-    saves = [s.cell_node(r, c, side, extracted)
-             for r in range(s.WORDS) for c in range(s.BITS) for side in ("q", "qb")]
+    saves = [s.cell_node(row, column, side, extracted)
+             for row in range(s.WORDS) for column in range(s.BITS) for side in ("q", "qb")]
     control = []
     for row in range(s.WORDS):
         for column in range(s.BITS):
@@ -153,15 +117,17 @@ def main():
     registers = {flop[len("Xff_"):]: int(float(value) > vdd / 2) for flop, value in states.items()}
     entry_errors = sum(held[w][b] != pattern()[w][b] for w in range(s.WORDS) for b in range(s.BITS))
 
-    # sleep equilibrium, wake and read back
-    timeline, request, reads = wake_timeline(registers)
+    # sleep equilibrium, wake with writes offered before READY, every word read back
+    words = list(range(s.WORDS))
+    timeline, request, ready_time, read_edges = gen_decks.wake_timeline(words, flops=registers,
+                                                                        period=PERIOD)
+    reads = [(edge, pattern()[word]) for edge, word in zip(read_edges, words)]
     saves = s.output_saves() + ["v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)"] + s.SEQUENCER_PROBES
-    control = s.sequencer_start() + [s.strobe_checks(reads)]
-    control.append(f"meas tran vdda_request find v(xmacro.xcore.vdda) at={request:.4e}")
-    control.append("let drop = vsupply - vdda_request")
-    control.append('echo "errors = $&errors"')
-    control.append('echo "vdda_request_v = $&vdda_request"')
-    control.append('echo "drop_v = $&drop"')
+    control = s.sequencer_start() + [s.strobe_checks(reads, period=PERIOD)]
+    control += gen_decks.wake_rail_lines(request)
+    control += gen_decks.cleared_output_lines(ready_time, read_edges[0])
+    for name in ("errors", "vdda_start", "vdda_request", "rail_step_mv", "drop_v", "q_before_read_pct"):
+        control.append(f'echo "{name} = $&{name}"')
     extra = "* sleep equilibrium from the entry run's final cell states\n" + s.cell_states(held, extracted)
     wake = os.path.join(folder, "wake.sp")
     write_deck(wake, "retention wake: held data woken and read back", timeline, extra,
@@ -173,8 +139,11 @@ def main():
     print(f"entry_errors = {entry_errors}")
     for name in ("slp_a_start_v", "slp_p_start_v", "iso_start_v"):
         print(f"{name} = {figure(text, name):.4f}")
-    print(f"vdda_request_v = {figure(text, 'vdda_request_v'):.4f}")
+    print(f"vdda_start_v = {figure(text, 'vdda_start'):.4f}")
+    print(f"vdda_request_v = {figure(text, 'vdda_request'):.4f}")
+    print(f"rail_step_mv = {figure(text, 'rail_step_mv'):.4g}")
     print(f"drop_v = {figure(text, 'drop_v'):.4f}")
+    print(f"q_before_read_pct = {figure(text, 'q_before_read_pct'):.4g}")
 
 
 if __name__ == "__main__":

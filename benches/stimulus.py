@@ -10,8 +10,9 @@ PERIOD = 20e-9
 EDGE = 100e-12
 SETTLE = 0.3e-9
 STROBE = 1.0e-9
-# Without the 100 ps limit the time step collapsed at tt and -40 C even on
-# the extracted array. A run with CLK held switches nothing.
+# ngspice 45 retries a diverged step from its NaN solution when a latch
+# resolves inside one long step, so the clocked decks cap the step. A run with
+# CLK held switches nothing.
 MAX_STEP = "100p"
 HELD_STEP = "10n"
 
@@ -136,8 +137,9 @@ class Timeline:
     sequencer would not reach stops the deck from being written.
     """
 
-    def __init__(self, start=10e-9, state="WAKE", inputs=None, flops=None):
+    def __init__(self, start=10e-9, state="WAKE", inputs=None, flops=None, period=PERIOD):
         self.time = start
+        self.period = period
         self.edges = []
         self.state, self.count = state, 0
         self.first_state = state
@@ -170,14 +172,14 @@ class Timeline:
         edge_time = self.time
         sleep = self._sleep_for(state if state is not None else self.state if self.state != "WAKE"
                                 else next_state(self.state, self.count, 0)[0])
-        launch = (self.last_edge if self.last_edge is not None else edge_time - PERIOD) + SLEEP_LAUNCH
+        launch = (self.last_edge if self.last_edge is not None else edge_time - self.period) + SLEEP_LAUNCH
         self._set("SLEEP", max(launch, 0.0), sleep)
         self.state, self.count = next_state(self.state, self.count, sleep)
         self.clock.append((edge_time, 1))
-        self.clock.append((edge_time + PERIOD / 2, 0))
+        self.clock.append((edge_time + self.period / 2, 0))
         self.edges.append(edge_time)
         self.last_edge = edge_time
-        self.time = edge_time + PERIOD
+        self.time = edge_time + self.period
         return edge_time
 
     def hold(self, duration):
@@ -302,11 +304,11 @@ def sequencer_start():
     return lines
 
 
-def strobe_checks(reads, counter="errors"):
+def strobe_checks(reads, counter="errors", period=PERIOD):
     """Control lines that sample every Q bit just before the next edge and count wrong bits."""
     lines = [f"let {counter} = 0"]
     for index, (edge_time, expected) in enumerate(reads):
-        strobe = edge_time + PERIOD - STROBE
+        strobe = edge_time + period - STROBE
         for bit, value in enumerate(expected):
             name = f"s{index}_{bit}"
             lines.append(f"meas tran {name} find v(q{bit}) at={strobe:.4e}")
@@ -356,8 +358,10 @@ def deck(title, timeline, extra, save, control, stop, reltol=ACTIVE_RELTOL, max_
         "",
         extra,
         "",
-        "* Looser tolerances keep a macro run to minutes. With the default vntol and a",
-        "* 500 ps step limit the time step collapsed when all sense amplifiers fired.",
+        "* Looser tolerances keep a macro run to minutes. This line's reltol overrides",
+        "* the sign-off configuration's 1e-4, because ngspice takes the last option.",
+        "* With the default vntol and a 500 ps step limit the time step collapsed when",
+        "* all sense amplifiers fired.",
         "* The first Newton step of the operating point meets a singular matrix at the",
         "* noise node of an off device, so the op always falls back on gmin stepping;",
         "* larger gmin steps with more iterations each take it in about half the time.",

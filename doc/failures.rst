@@ -252,8 +252,7 @@ rw and power). The power deck at tt ran through without it (98.69 against
 99.74 uA). A truncation tolerance of trtol = 1
 carried the whole deck (72.61 ns), but it took 6.6 CPU-minutes for the wake
 deck at tt against 6.0 with the limit and 4.2 without it. The cause was not
-found, so the 100 ps limit stays on the decks that clock the macro, and the
-item stands in ``signoff/pending``.
+found in these runs. Failure 20 gives the cause found afterwards.
 
 17 Every operating point fell back on gmin stepping
 ===================================================
@@ -297,3 +296,29 @@ access landed on the other word then still read back correctly, so the
 bisection widened on false passes. The other word of each pair now starts
 with its own pattern, a test in ``tests/test_timing.py`` covers it, and the
 setup and hold of A at -40 C were run again.
+
+20 The step collapse is ngspice's own
+=====================================
+
+The cause of failures 4, 11, 13, 15 and 16 was traced in the TyrSleepRam
+design review (finding 31) with a build of the PSP103 model that prints
+every evaluation. In the wake deck at ss MOS with bcs wiring, -40 C, without
+the step limit, a step of 0.303 ns was allowed across a latch that resolves
+inside it. Within 14 Newton iterations a gate of the output isolation went
+to -20 V, -1051 V and NaN, after periphery flop nodes had reached -8 V.
+ngspice 45 then retries the shorter step from the diverged solution, which
+the OSDI devices evaluate, while its built-in models predict again from their
+history. Every retry down to 1e-21 s starts from NaN, and the node that is
+named is the first node of the matrix. The schematic array and the extracted
+one both stop (75.78 and 74.28 ns), so the drawn array is not the cause.
+rshunt = 1e12 carries the run but moves the ss rail from 0.667 to 0.553 V,
+which masks a fault, and pre_layout, swign = 0, noopiter and reltol 1e-4 do
+not help.
+
+No bench or circuit change cures a defect of the simulator, so the clocked
+decks keep a maximum step as the workaround, sized per deck to what carries
+every corner and crossing. The wake deck, which the crossings run, takes
+50 ps: at 100 ps it stopped at 132.914 ns in the first read after wake at
+that crossing. The decks' own option line sets reltol 1e-3 and overrides the
+sign-off configuration's 1e-4, because ngspice takes the last option line.
+

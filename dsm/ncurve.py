@@ -5,8 +5,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-
-from .spline import Spline
+from scipy.interpolate import CubicSpline
 
 NEWTON_STEPS = 50
 DENSE_POINTS = 13
@@ -46,7 +45,7 @@ def critical_current(voltage, current, tolerance=1e-9, refine=None, points=DENSE
     rows for each, and Newton iteration then runs on the dense spline.
     """
     voltage, current = _curve(voltage, current, "N-curve")
-    spline = Spline(voltage, current)
+    spline = CubicSpline(voltage, current)
     if refine is None:
         high = _peak(spline, voltage, current, +1.0, tolerance)
         low = _peak(spline, voltage, current, -1.0, tolerance)
@@ -80,7 +79,7 @@ def critical_current(voltage, current, tolerance=1e-9, refine=None, points=DENSE
 
             # A dense sweep of another sample or state would disagree with
             # the coarse samples it spans, so compare them first.
-            spline = Spline(dense_voltage, dense_current)
+            spline = CubicSpline(dense_voltage, dense_current)
             spanned = slice(first, last + 1)
             scale = float(np.max(np.abs(current[spanned])))
             error = float(np.max(np.abs(spline(voltage[spanned]) - current[spanned])))

@@ -15,7 +15,6 @@ from scipy.optimize import brentq
 from dsm import (NoCrossing, OutputError, critical_current, crossing_time, fit_cubic,
                  read_columns, read_sweep, trace_separatrix)
 from dsm.spice import Session, SimulationError, deck_head, printed, run, values
-from dsm.spline import Spline
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -242,43 +241,6 @@ def test_bad_dense_sweep_fails(fault):
 
     with pytest.raises(ValueError):
         critical_current(voltage, current, refine=refine, points=13)
-
-
-# ----------------------------------------------------------------------------
-#  Spline
-# ----------------------------------------------------------------------------
-
-def test_spline_reproduces_a_cubic_and_its_derivatives():
-    x = np.array([0.0, 0.1, 0.25, 0.3, 0.6, 0.8, 1.0])
-    cubic = [2.0, -3.0, 0.5, 0.25]
-    spline = Spline(x, np.polyval(cubic, x))
-    t = np.linspace(0.0, 1.0, 101)
-    np.testing.assert_allclose(spline(t), np.polyval(cubic, t), atol=1e-12)
-    np.testing.assert_allclose(spline.derivative(1)(t), np.polyval(np.polyder(cubic), t), atol=1e-11)
-    np.testing.assert_allclose(spline.derivative(2)(t), np.polyval(np.polyder(cubic, 2), t), atol=1e-10)
-
-
-@pytest.mark.parametrize("points", [5, 13, 33])
-def test_spline_matches_scipy_not_a_knot(points):
-    from scipy.interpolate import CubicSpline
-    generator = np.random.default_rng(points)
-    x = np.sort(generator.uniform(0.0, 0.7, points))
-    y = 1e-6 * generator.normal(size=points)
-    t = np.linspace(x[0], x[-1], 301)
-    reference, spline = CubicSpline(x, y), Spline(x, y)
-    for order in (0, 1, 2):
-        expected = reference.derivative(order)(t) if order else reference(t)
-        np.testing.assert_allclose(spline.derivative(order)(t), expected, rtol=0, atol=1e-9 * np.max(np.abs(expected)))
-
-
-@pytest.mark.parametrize("x, y", [
-    ([0.0, 0.1, 0.2], [0.0, 1.0, 0.0]),
-    ([0.0, 0.2, 0.1, 0.3], [0.0, 1.0, 2.0, 3.0]),
-    ([0.0, 0.1, 0.2, 0.3], [0.0, 1.0, 2.0]),
-])
-def test_spline_refuses_short_or_unsorted_input(x, y):
-    with pytest.raises(ValueError):
-        Spline(x, y)
 
 
 # ----------------------------------------------------------------------------
