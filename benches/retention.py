@@ -7,7 +7,9 @@
 The rails take microseconds to milliseconds to reach the retention rail, so the
 second transient starts from the deck's own DC solution with both headers off.
 Its cells are held to the states that the first transient ended with, so a
-cell lost on the way into sleep stays lost.
+cell lost on the way into sleep stays lost. The wake run offers a write on
+every edge while READY is low, reads every word, and prints the wake rows
+that hold at every corner.
 """
 
 import os

@@ -97,7 +97,7 @@ rising edge of CLK.
        chip
    * - CLK
      - input
-     - access clock, up to 50 MHz
+     - access clock, up to 100 MHz
    * - CS
      - input
      - chip select, taken as CS & READY
@@ -210,20 +210,20 @@ edge. ISO rises one edge before the headers turn off and falls N_WAKE edges
 after they turn on, so no wordline can rise while VDDA or VDDP is low. A SLEEP
 request withdrawn in DRAIN or ISOLATE turns back without turning a header off,
 and a header is never off while ISO is 0. N_WAKE is sized from the slowest
-recovery of VDDA and VDDP over the corners. In CI-1 the slowest is VDDP at
+recovery of VDDA and VDDP over the corners. In CI-2 the slowest is VDDP at
 ss, with a time constant of 3.387 ns in the model bench's block
 simulation (VDDA is slowest at fs, with 2.85 ns), so it is within 5% of
 VDD about 10 ns after HDRP turns on. N_WAKE = 2 leaves the second cycle for a
 full precharge of the bitlines, and VDDA stands at 100.1% of VDD where
-READY rises at ss (row ``wake_rail_ready``, CI-1).
+READY rises at ss (row ``wake_rail_ready``, CI-2).
 
 SLEEP comes from a register of the chip on CLK, so it changes a clock to
 output after a rising edge and is sampled one period later. From that change
 the wake takes N_WAKE + 2 periods, less the clock to output, plus the read
 access: one period to the sampling edge, N_WAKE periods in WAKE and one more
 to the first accepted edge. With T the CLK period, the wake time at ss is
-4T - 0.3 ns + 3.73 ns in CI-1, which is 83.43 ns at
-50 MHz. It meets the specification's 100 ns for T up to 24.14 ns, so the
+4T - 0.3 ns + 3.66 ns in CI-2, which is 83.36 ns at
+50 MHz. It meets the specification's 100 ns for T up to 24.16 ns, so the
 lowest CLK frequency for the wake limit is 41.4 MHz. A slower clock leaves
 the rails more time, so only the counted periods grow.
 
@@ -243,10 +243,10 @@ the registers lose their state and the output latches are cleared.
 4.1 Run and netlists
 --------------------
 
-Every figure in this section and the following ones comes from CI-1 unless it
-names another run. CI-1 is ``.ci/run`` on a clean clone of commit 72065e3
+Every figure in this section and the following ones comes from CI-2 unless it
+names another run. CI-2 is ``.ci/run`` on a clean clone of commit b16bf4e
 with an empty HOME and a copy of the shared folder beside it, on 8 cores. It
-took 52 minutes 21 seconds of wall time and 370 CPU-minutes, and both
+took 44 minutes 18 seconds of wall time and 301 CPU-minutes, and both
 configurations ended SIGNOFF PASS. The netlist behind each bench is given in
 the following table.
 
@@ -288,7 +288,7 @@ corner.
 
    * - Row
      - Limit
-     - CI-1
+     - CI-2
      - Worst at
      - Netlist
    * - ``checkerboard``, wrong bits of a checkerboard and its inverse
@@ -303,7 +303,7 @@ corner.
      - extracted array
    * - ``read_access_hot``, the same at 105 C
      - at most 6 ns
-     - 4.056 ns
+     - 4.156 ns
      - ss, 105 C
      - extracted array
    * - ``unselected_wordline``, highest unselected wordline
@@ -313,7 +313,7 @@ corner.
      - extracted array
    * - ``sense_split``, smallest bitline split at SAE
      - at least 90 mV
-     - 1000.0 mV
+     - 999.8 mV
      - ss
      - extracted array
    * - ``active_current``, 50 MHz, 1.2 V, VDD and VDDC
@@ -342,7 +342,12 @@ corner.
      - fs
      - schematic
 
-The unselected wordlines rise to about 4 to 5% of VDD on the extracted array,
+The checkerboard is written and read at 100 MHz, inside the shortest CLK
+period of the timing table (Section 4.7), and the access and split rows come
+from its reads. The hot access comes from a shorter run of the same bench,
+which reads the two end words in both polarities so that every Q bit moves
+in every read and the read cell sits at either end of every bitline. The
+unselected wordlines rise to about 4 to 5% of VDD on the extracted array,
 because each wordline couples to its neighbours. The bitlines are split by
 about 1 V when SAE fires, since the delay chain waits for a nearly full swing.
 The active current includes the VDDC current.
@@ -361,7 +366,7 @@ the extracted array.
 
    * - Row
      - Limit
-     - CI-1
+     - CI-2
      - Worst at
    * - ``function_tt``, ``function``, wrong bits after sleep and wake
      - 0
@@ -381,7 +386,7 @@ the extracted array.
      - ff
    * - ``wake_time``, wake request to first correct read
      - at most 100 ns
-     - 83.43 ns
+     - 83.36 ns
      - ss
    * - ``output_cleared``, highest Q from READY to the first read
      - at most 10% of VDD
@@ -389,7 +394,7 @@ the extracted array.
      - ff
    * - ``wake_rail_held``, VDDA at the request against the start
      - at most 10 mV
-     - 0.0185 mV
+     - 0.0170 mV
      - tt
    * - ``wake_rail_ready``, VDDA where READY rises
      - at least 95% of VDD
@@ -405,12 +410,17 @@ the extracted array.
      - tt
    * - ``rail_drop_wake``, the same in the wake bench
      - at least 0.3 V
-     - 0.3951 V
-     - tt
+     - 0.4129 V
+     - ss
 
 The wake request is the falling edge of SLEEP, launched 0.3 ns after a rising
 CLK edge as a register of the chip would launch it, so the wake counts four
-periods from the request (Section 3.2). The sleep bench judges its
+periods from the request (Section 3.2). The wake bench runs at ss alone, at
+50 MHz, where ``wake_time`` is judged. The retention bench wakes the held
+pattern at every corner at 100 MHz, offering a write of the inverse of a
+stored word on every edge while READY is low, and reads every word back. The
+rows ``output_cleared``, ``wake_rail_held`` and ``rail_drop_retention`` come
+from that run. The sleep bench judges its
 equilibrium by the drift of VDDA and VDDP alone (under 1 mV/us over the
 second half of a 1 us hold) and prints the clamp and HDRA currents that feed
 VDDA beside it. The array's own current is not probed, because the array is
@@ -467,7 +477,7 @@ and the bitline periphery.
 
 The sleep bench's rail (row ``sleep_rail``) is shown over the corners in the
 following figure, made by ``python3 doc/plot_datasheet.py RUN --only vret``
-from the ``spec/values.csv`` of CI-1.
+from the ``spec/values.csv`` of CI-2.
 
 .. image:: vret_corners.png
    :alt: retention rail in sleep at the five corners
@@ -536,7 +546,7 @@ at least 50 nA on every sample.
 
 The smallest sample, 628 nA (ss, sample 68), is 12.6 times the limit. The
 samples are shown in the following figure, made by ``python3
-doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-1.
+doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-2.
 
 .. image:: icrit_distribution.png
    :alt: critical current of 100 mismatch samples at each corner with the 50 nA limit
@@ -554,7 +564,7 @@ The critical time is the time for a pulse of twice the critical current to
 carry the cell across its separatrix. It is taken on the drawn cell: one inner
 cell cut out of the extracted array with its wiring capacitance, its
 neighbours held at their sleeping voltages. It is 0.869 ns at tt on the
-0.805 V rail of 1.2 V (row ``critical_time_stretch``, CI-1), against
+0.805 V rail of 1.2 V (row ``critical_time_stretch``, CI-2), against
 0.560 ns for the schematic cell, and misses the 1 ns stretch goal. The pulse
 run once inside the whole extracted array crossed at 0.8684 ns against
 0.8686 ns for the cut-out cell (a run at tt outside CI). The critical time
@@ -567,7 +577,7 @@ devices.
 Each planted fault is a deliberate test patch in ``tests/faults/``, which
 ``signoff run`` applies to a copy of the project. The faults are listed in the
 following table with the row that caught each, the figure under the fault and
-the run time, from CI-1.
+the run time, from CI-2.
 
 .. list-table::
    :header-rows: 1
@@ -579,24 +589,24 @@ the run time, from CI-1.
    * - One clamp diode shorted (``clamp_diode_shorted.patch``)
      - ``retention_drop``
      - 0.215 V at tt, all five corners under 0.3 V
-     - 27 s
+     - 34 s
    * - The same patch on the model bench (``clamp_diode_shorted_model``)
      - ``model_rail_drop``
      - 0.215 V at tt, model V_RET 0.985 V against 0.804 V
-     - 229 s
+     - 241 s
    * - The model's read three times slower (``model_access_slow.patch``)
      - ``wake_uncounted_agreement_tt``
      - 191.8% at tt
-     - 242 s
+     - 260 s
    * - HDRA at a tenth of its width (``header_array_narrow.patch``)
      - ``wake_rail_recovery``
      - 88.9% at ss
-     - 334 s
+     - 325 s
    * - One bitline contact left out of the cell
        (``array_bitline_contact.patch``)
      - LVS of ``signoff/array.toml``
      - LVS mismatch
-     - 5 s
+     - 7 s
    * - ISO released one edge before the wake count ends
        (``seq_iso_early.patch``)
      - ``sequencer_bench``
@@ -670,8 +680,9 @@ of design failure 17 were added, which change no figure of a transient.
      - 5.69
 
 The CLK high time is set by the sense enable, which fires only if CLK stays
-high through the delay chain, and it sets the shortest period. At 50 MHz the
-high time of 10 ns is 3.4 times the least. The largest hold time, 0.14 ns,
+high through the delay chain, and it sets the shortest period. At the
+rated 100 MHz the high time of 5 ns is 2.1 times the least at -40 C and 1.7
+times at 105 C. The largest hold time, 0.14 ns,
 lies inside the 0.3 ns after the edge at which the benches change their
 inputs, and a register of the chip launching SLEEP (clock to output about
 0.2 to 0.4 ns in the kit's Liberty) meets the hold of SLEEP.
@@ -752,7 +763,7 @@ compared with. They are listed in the following table.
      - the macro awake with a write and a read that toggles all 16 Q bits;
        I_IDLE before the first edge, with CLK stopped
 
-The parameters from CI-1 are listed in the following table. Times are in ns
+The parameters from CI-2 are listed in the following table. Times are in ns
 (TAU_SLEEP_A in us), currents in uA.
 
 .. list-table::
@@ -829,7 +840,7 @@ V_HOLD comes from 100 draws in one deck with one seed, not from the 100 seeds
 of the ``critical_current`` row, so it is the same kind of figure but not the
 same samples. The parameter sets are written to the generated file
 ``rtl/tyrsleepram_corners.svh`` by ``rtl/gen_corners.py`` from the run folders
-of CI-1, so that a chip simulation picks a corner without ngspice, for example
+of CI-2, so that a chip simulation picks a corner without ngspice, for example
 ``tyrsleepram_model #(`TYRSLEEPRAM_SS) ram (...)``.
 
 The model is compared with a transistor wake on the wake bench's timing,
@@ -881,7 +892,7 @@ counted, beside the specification's ``model_wake_agreement`` (at most 20%).
      - 0.093
 
 The model's own rail is held to a drop of at least 0.3 V below VDD at tt by
-the row ``model_rail_drop``, 0.396 V V in CI-1, which the shorted-clamp
+the row ``model_rail_drop``, 0.396 V V in CI-2, which the shorted-clamp
 fault must fail. The planted slow-access fault (``model_access_slow.patch``,
 the model's read three times slower) is aimed at the copy of
 ``wake_uncounted_agreement`` at tt (Section 4.6).
@@ -919,14 +930,14 @@ given in the following table.
    * - Placed cells with fill
      - 956 um2 (74%)
 
-The rows of the sequencer from CI-1 are given in the following table.
+The rows of the sequencer from CI-2 are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - CI-1
+     - CI-2
    * - ``sequencer_bench``, failed checks of the self-checking bench around
        the model
      - 0
@@ -991,7 +1002,7 @@ The layout is shown in the following figure, made by
 
 The array passes the kit's DRC deck with no error and matches
 ``spice/array.sp`` in LVS (1944 devices and 50 ports), both in ``signoff run
-signoff/array.toml`` of CI-1. Two of the kit's rules are also measured by the
+signoff/array.toml`` of CI-2. Two of the kit's rules are also measured by the
 project's own script ``layout/rules.py`` (``make rules``). The margins are
 given in the following table.
 
@@ -1012,7 +1023,7 @@ given in the following table.
 The worst N+ point lies 1.26 um from a tie, because every cell carries one.
 The tightest wide-line space is on Metal1 at the array's edge. The extracted
 bitline, one column with its 16 access devices, is 7.50 fF at ss (row
-``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-1), a third of
+``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-2), a third of
 what the read-access budget allows.
 
 7.2 Area
@@ -1035,7 +1046,7 @@ table, each marked drawn or estimated.
    * - Array with its dummy ring and edge rails (``array.area_um2``)
      - 2120.4
      - 8.28
-     - drawn, ``signoff/array.toml`` in CI-1
+     - drawn, ``signoff/array.toml`` in CI-2
    * - Periphery, headers and clamp, cell area before routing
      - 3448
      - 13.5
@@ -1152,16 +1163,14 @@ ss and ff and are typical on sf and fs.
 Each block's shortest bench was also run once, outside CI, at the crossings
 of the specification's ranges that these corners leave out. The crossings are
 named in ``crossings/crossings.toml``, and ``make crossings`` runs them. The
-figures in the following table were made by ``make crossings`` with
-``CROSSING_BENCHES`` set to ``"column sense"``, ``"icrit"`` and ``"wake"`` on
-commit cd03b3f, before this datasheet's changes. The wake figures therefore
-have SLEEP launched 1 ns after a falling edge, which is about 10.7 ns
-shorter than the register launch of Section 3.2 (83.4 ns at ss in CI-1
-against 72.7 ns). The crossings were not run again on commit 72065e3. The
-critical current and rail drop are those of the nominal cell at the
-crossing's own supply, the column figures come from 4 fixed-seed samples
-(errors, and the least margin of the split at SAE over that sample's own
-offset), and the offset sigma comes from 30 samples.
+figures in the following table were made on the code of commit b16bf4e by
+``signoff sim crossings/crossings.toml`` with the benches wake, and icrit,
+column and sense, which is what ``make crossings`` runs. The critical current
+and rail drop are those of the nominal cell at the crossing's own supply, the
+column figures come from 4 fixed-seed samples (errors, and the least margin of
+the split at SAE over that sample's own offset), and the offset sigma comes
+from 30 samples. The wake is taken with SLEEP launched from a rising edge
+(Section 3.2).
 
 .. list-table::
    :header-rows: 1
@@ -1181,7 +1190,7 @@ offset), and the offset sigma comes from 30 samples.
      - 0
      - 1025.6
      - 5.56
-     - 72.7
+     - 83.36
    * - ff_hot_low
      - ff, 1.08 V, 105 C, bcs
      - 1308
@@ -1189,7 +1198,7 @@ offset), and the offset sigma comes from 30 samples.
      - 0
      - 1020.1
      - 5.22
-     - 71.8
+     - 82.45
    * - ff_cold_high
      - ff, 1.32 V, -40 C, bcs
      - 5763
@@ -1197,7 +1206,7 @@ offset), and the offset sigma comes from 30 samples.
      - 0
      - 1253.0
      - 5.47
-     - 70.7
+     - 81.39
    * - sf_hot
      - sf, 1.08 V, 105 C, typical
      - 1324
@@ -1205,7 +1214,7 @@ offset), and the offset sigma comes from 30 samples.
      - 0
      - 1038.9
      - 5.25
-     - 72.3
+     - 82.99
    * - fs_cold
      - fs, 1.08 V, -40 C, typical
      - 1611
@@ -1213,7 +1222,7 @@ offset), and the offset sigma comes from 30 samples.
      - 0
      - 1017.6
      - 5.55
-     - 72.0
+     - 82.69
    * - ss_passives_fast
      - ss, 1.08 V, -40 C, bcs
      - 800
@@ -1221,7 +1230,7 @@ offset), and the offset sigma comes from 30 samples.
      - 0
      - 1023.4
      - 5.54
-     - stopped, see below
+     - 83.34
    * - ff_passives_slow
      - ff, 1.32 V, 105 C, wcs
      - 3044
@@ -1229,36 +1238,31 @@ offset), and the offset sigma comes from 30 samples.
      - 0
      - 1241.5
      - 5.27
-     - 71.1
+     - 81.77
 
-Every row is met at every crossing that ran through, so no case was added to
-CI. The smallest rail drop, 0.367 V at fs and -40 C, is the closest any
-crossing comes to a row's limit (0.3 V). The wake deck at ss_passives_fast
-stopped with "timestep too small" at 132.9 ns, during the first read after
-wake. Run alone with a 50 ps step limit, a reltol of 1e-4, a trtol of 1 or
-the trapezoidal method, the same deck runs through with a wake of 72.6 to
-72.7 ns and every wake row met (design failure 15). The committed deck still
-stops there at 132.9 ns (design failure 16), so that crossing stands in
-``signoff/pending``.
+Every row is met at every crossing, so no case was added to CI. The smallest
+rail drop, 0.367 V at fs and -40 C, is the closest any crossing comes to a
+row's limit (0.3 V). At every crossing VDDA stands at 100.05% of VDD or more
+where READY rises, and Q stays under 0.005% of VDD before the first read. The
+wake deck at ss_passives_fast stopped on the time step at 132.9 ns with the
+former 100 ps step limit, and runs through with the 50 ps limit that the wake
+deck now sets (design failure 20).
 
 9 Simulation time
 =================
 
-The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-1, summed over
+The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-2, summed over
 its runs, is given in the following table. Each run's time is taken from
 the start and end times of its files, and for the model bench, which runs two
 simulations at once, from those of each simulation. A run that shared a core
-with another is counted at its wall time, so the table's total of 401.6
-minutes is above the 370 CPU-minutes (367 user, 3 system) that ``.ci/run``
-measured for the whole of CI-1 and prints at its end. CI-1 took 52 minutes
-21 seconds of wall time on 8 cores, of which the specification rows took
-46.6 minutes and the five planted faults, which sign-off runs after them,
-5.6 minutes. A second run of ``.ci/run`` on commit edc2875, whose code differs
-only in documents and a test, gave an identical ``spec/values.csv`` in
-55 minutes 50 seconds and 404 CPU-minutes, so the CPU time varies by about
-10% from run to run on this machine. The two
-configurations run side by side, and ``signoff/array.toml`` (DRC, LVS,
-extraction, its bitline row and its fault) finished within the first minutes.
+with another is counted at its wall time, so the table's total of 346.9
+minutes is above the 301 CPU-minutes (298 user, 3.5 system) that ``.ci/run``
+measured for the whole of CI-2 and prints at its end. CI-2 took 44 minutes
+18 seconds of wall time on 8 cores, of which the specification rows took
+38.7 minutes and the five planted faults, which sign-off runs after them,
+5.4 minutes. The two configurations run side by side, and
+``signoff/array.toml`` (DRC, LVS, extraction, its bitline row and its fault)
+finished within the first minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1269,84 +1273,83 @@ extraction, its bitline row and its fault) finished within the first minutes.
      - Longest run (min)
    * - rw
      - 6
-     - 155.5
-     - 26.5
+     - 113.1
+     - 23.6
    * - retention
      - 5
-     - 62.0
-     - 13.0
-   * - icrit
-     - 505
-     - 47.5
-     - 0.13
+     - 60.2
+     - 12.6
    * - model
      - 5
-     - 47.6
-     - 10.5
-   * - wake
-     - 5
-     - 30.3
-     - 7.7
+     - 54.4
+     - 12.4
+   * - icrit
+     - 505
+     - 50.6
+     - 0.14
    * - column
      - 20
-     - 10.4
-     - 0.6
+     - 10.9
+     - 0.63
    * - sense
      - 150
-     - 9.4
-     - 0.11
+     - 9.0
+     - 0.08
+   * - wake
+     - 1
+     - 7.6
+     - 7.6
    * - power
      - 1
-     - 6.5
-     - 6.5
+     - 7.3
+     - 7.3
    * - sleep
      - 5
      - 6.7
      - 1.6
    * - sleep_clock
      - 1
-     - 2.8
-     - 2.8
-   * - tcrit
-     - 1
-     - 0.7
-     - 0.7
+     - 3.0
+     - 3.0
    * - seq_flow
      - 1
      - 1.3
      - 1.3
+   * - tcrit
+     - 1
+     - 0.6
+     - 0.6
    * - seq_bench, seq_reset
      - 2
      - under 0.1
      - under 0.1
    * - planted faults
      - 5
-     - 20.9
-     - 7.6
+     - 22.2
+     - 8.0
    * - Total
      -
-     - 401.6
+     - 346.9
      -
 
-Against the CI run of commit 8cd9060 (60 minutes 23 seconds, 421
-CPU-minutes), the retention bench fell from 85.4 to 62.0 minutes, because its
-entry run writes two words over a held pattern in place of sixteen, and icrit
-from 80.8 to 47.5 minutes, because it sweeps a small deck that carries the
-probe cell's own draw. The clocked sleep run, with six edges in place of
-twelve, fell from 4.9 to 2.8 minutes. The operating points take about half
-their former time (design failure 17), but rw, with 66 clocked cycles a run,
-did not fall (155.5 against 148.8 minutes, six runs side by side on 8 cores).
-The model bench now runs six block simulations and its own transistor wake
-at every corner (47.6 against 37.2 minutes), and a fifth fault reruns it at
-tt. The 100 ps step limit still sets most of the cost of the macro decks
-(design failure 16). CI-1 is over the 150 CPU-minutes of the TyrSleepRam architecture, Section
-8.1, and the specification's 30-minute aim, which stands in
-``signoff/pending`` as ``ci_time``.
+Against CI-1 (commit 72065e3, 52 minutes 21 seconds, 370 CPU-minutes), rw
+fell from 155.5 to 113.1 minutes. It now clocks its checkerboard at 100 MHz,
+and its run at ss and 105 C reads only the two end words (4.0 minutes in
+place of 26.5). The wake bench runs at ss alone (7.6 against 30.3 minutes),
+while the retention bench, now at 100 MHz, carries the wake rows of every
+corner for about the same time as before (60.2 against 62.0 minutes). icrit
+pays about 0.4 s of CPU a run for importing scipy's spline (50.6 against 47.5
+minutes). Each macro transient still costs at least one time step every
+100 ps of clocked time, because the decks keep their step limit (design
+failure 20). The planted faults take 22.2 minutes, two of them on the model
+bench at tt. CI-2 is over the 150 CPU-minutes of the TyrSleepRam
+architecture, Section 5.7, and the specification's 30-minute aim, which stands
+in ``signoff/pending`` as ``ci_time``.
 
 10 Unmet and open items
 =======================
 
-Every binding row of the specification is met in CI-1. The items that are not
+Every binding row of the specification is met in CI-2. The items that are not
 met or not run are listed in the following table. Each item of
 ``signoff/pending`` stands there with its reason.
 
@@ -1356,23 +1359,24 @@ met or not run are listed in the following table. Each item of
    * - Item
      - State
    * - Stretch row on the sleep current, at most 0.5 uA at ff
-     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-1)
+     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-2)
    * - Stretch row on the critical time, above 1 ns at tt
-     - missed, 0.869 ns at tt on the drawn cell (CI-1)
+     - missed, 0.869 ns at tt on the drawn cell (CI-2)
    * - CI time
-     - 370 CPU-minutes and 52 minutes 21 seconds in CI-1, against 150 CPU-minutes
-       and 30 minutes
-   * - Fixed 100 ps step limit
-     - still needed by the decks that clock the macro, cause not found
-       (design failure 16)
+     - 301 CPU-minutes and 44 minutes 18 seconds in CI-2, against 150
+       CPU-minutes and 30 minutes, after three recorded attempts (design
+       failure 21)
+   * - Step limit of the clocked decks
+     - still needed, because the step collapse is ngspice's own (design
+       failure 20); 100 ps, and 50 ps on the wake deck
    * - Netlist labels of sign-off's table
      - sign-off marks the rows of the macro benches as schematic although
        they simulate the extracted array (Section 4.1)
-   * - Wake crossing at ss with bcs wiring, -40 C
-     - the committed deck stops on the time step; with other integration
-       settings every wake row is met (Section 8)
-   * - Crossings on the current code
-     - not run again after the register launch of SLEEP (Section 8)
+   * - Model rows on the rail recovery times and a rail fault on the model
+     - not built yet (TyrSleepRam design review, finding 29)
+   * - Critical time on the clamp-fed rail at every corner
+     - not built yet; at ss the held-rail figure overstates the margin
+       (design failure 18)
    * - Critical time under mismatch
      - not run, because the separatrix is traced on nominal devices
    * - Reset during a write, RST_N just after the wordline rises

@@ -26,10 +26,10 @@ fix and the bench or run that covers each. No limit was eased for any of them.
        both headers off and the cells nodeset to their data, CLK held.
      - ``sleep``, ``wake`` and ``retention`` print the array rail at the wake
        request (``vdda_request_v``) for comparison with ``sleep.rail_v``.
-       ``wake`` also prints its step from its own DC rail
-       (``rail_step_mv``), held to 10 mV by the project row
-       ``wake_rail_held``. In the CI run ``retention`` lies within 0.1 mV of
-       ``sleep.rail_v`` at every corner.
+       The retention bench's wake run also prints its step from its own DC
+       rail (``rail_step_mv``), held to 10 mV at every corner by the project
+       row ``wake_rail_held``. In the CI run ``retention`` lies within 0.1 mV
+       of ``sleep.rail_v`` at every corner.
    * - 2
      - A write accepted on the edge that samples SLEEP is cut off by ISO.
      - high
@@ -42,8 +42,9 @@ fix and the bench or run that covers each. No limit was eased for any of them.
      - Output latches power up at random, so Q is not 0 after wake.
      - medium
      - Output latches are cleared while ISO is 1.
-     - ``wake`` prints ``q_before_read_pct``, the highest Q from READY to
-       the first read, held to 10% of VDD by a project row.
+     - ``retention`` and ``wake`` print ``q_before_read_pct``, the highest Q
+       from READY to the first read, held to 10% of VDD at every corner by
+       the project row ``output_cleared`` on the retention bench.
    * - 4
      - The clocked sequencer shares VDD and draws about 3 uA in sleep.
      - medium
@@ -270,8 +271,8 @@ each.
        retention bench. Decks that start awake pulse RST_N. Every sleeping
        bench prints SLP_A, SLP_P and ISO at its start and VDD less VDDA at
        the wake request.
-     - Project rows ``rail_drop_retention`` and ``rail_drop_wake``, at
-       least 0.3 V at every corner. In the CI run on commit 8cd9060, with
+     - Project rows ``rail_drop_retention``, at least 0.3 V at every
+       corner, and ``rail_drop_wake`` at ss, where the wake bench runs. In the CI run on commit 8cd9060, with
        the sequencer's gates in every macro deck, both read 0.395 V at tt
        and up to 0.541 V at ff, and every sleeping run starts with SLP_A,
        SLP_P and ISO at VDD. The same decks with the
@@ -311,8 +312,9 @@ each.
        failing wake time.
      - medium
      - ``wake`` reads on every edge after READY, reports the first correct
-       read, and prints the end of the run less the request when none of
-       eight is correct.
+       read, and prints the end of the run less the request when neither of
+       its two reads is correct. A read after the second lies past the
+       100 ns limit, so more reads would only say by how much it is missed.
      - A copy with the wake count one edge longer (``WAKE_EDGES = 3`` in
        ``benches/gen_decks.py``) reports 92.7 ns at ss, one cycle over the
        72.7 ns of the design (``signoff sim signoff/tyrsleepram.toml wake
@@ -345,7 +347,8 @@ The macro with its drawn array, sequencer, model and datasheet was reviewed
 by reading its cells, decks, benches, model, flow and datasheet, with
 single-corner runs. Observation 23 came from the plan's review for the
 stretch rows. The findings are listed below with the run that covers each,
-and CI-1 is the CI run that the datasheet names.
+and CI-2 is the CI run that the datasheet names (CI-1 the one before it, on
+commit 72065e3).
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +374,7 @@ and CI-1 is the CI run that the datasheet names.
      - Not fixed yet. The rail is to be given DC strength, and a row on the
        N-curve taken with VDDA on its own clamp added.
      - Marked for the work on the retention margin. No row covers it in
-       CI-1.
+       CI-2.
    * - 25
      - The model's wake agreement could not fail, since most of the wake is
        counted edges and the access came from the compared run.
@@ -391,7 +394,7 @@ and CI-1 is the CI run that the datasheet names.
      - SLEEP is launched 0.3 ns after a rising edge in the wake, retention
        and model benches, and the datasheet gives the wake as counted
        periods plus the access, with the lowest CLK frequency.
-     - ``wake_time`` at ss in CI-1 (datasheet, Sections 3.2 and 4.3).
+     - ``wake_time`` at ss in CI-2 (datasheet, Sections 3.2 and 4.3).
    * - 27
      - Lesser points: the ISO driver was left out of the sleep current, the
        table claimed a clamp-against-array check that the sleep bench did
@@ -406,19 +409,160 @@ and CI-1 is the CI run that the datasheet names.
        run at ss and tt, and a timing table was bisected at ss
        (``benches/timing.py``). Tcrit is taken on an inner cell cut out of
        the extracted array. The flow's core follows the cell area at 40%
-       utilisation. The datasheet carries one run, CI-1.
-     - ``sleep_current`` in CI-1; datasheet Sections 4.5, 4.7, 4.8 and 6.
+       utilisation. The datasheet carries one run, CI-2.
+     - ``sleep_current`` in CI-2; datasheet Sections 4.5, 4.7, 4.8 and 6.
        The reset was run only with RST_N 2 ns after the edge.
    * - 28
      - Sign-off cost seven CPU-hours, and every step collapse was met by a
        tighter step or tolerance.
      - high
-     - The node that ngspice named was shown to be the first node of the
-       matrix (design failure 16), and the collapse was traced to two
-       events. Its cause was not found, so the 100 ps limit stays. The
-       operating points take half their time (design failure 17), and the
-       retention entry, the clocked sleep run and the icrit sweeps are
-       shorter.
-     - CI-1's CPU time per bench in the datasheet, Section 9. Not met:
-       ``ci_time``, ``step_limit`` and ``crossing_wake_ss_bcs`` stand in
+     - The collapse was traced to ngspice itself (finding 31, design
+       failure 20), so the step limit stays. The operating points take half
+       their time (design failure 17). rw clocks its checkerboard at 100 MHz
+       and reads only the two end words for the hot access, the wake bench
+       runs at ss alone with the wake rows of every corner on the retention
+       bench's 100 MHz wake run, and the retention entry, the clocked sleep
+       run and the icrit sweeps are shorter.
+     - CI-2's CPU time per bench in the datasheet, Section 9: 301
+       CPU-minutes against 370 in CI-1. Not met after three recorded
+       attempts (design failure 21): ``ci_time`` and ``step_limit`` stand in
        ``signoff/pending``.
+
+5 Review of the sign-off cost and the model fed by blocks
+=========================================================
+
+The work that fed the model from block simulations, launched SLEEP from the
+rising edge, moved icrit onto a small deck and tcrit onto the drawn cell, and
+added the timing table was reviewed by reading the model, icrit, tcrit and
+timing benches and the pending list, with single-corner runs. The findings are
+listed below with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The model's rail rows compare VDDA at READY, where both rails sit at
+       VDD, so a rail time constant five times too slow passes every row.
+     - medium
+     - Not fixed yet. Rows on the time from each header turning on to its
+       rail at 95% of VDD, model against transistors, and a planted fault
+       that doubles TAU_A, go with the next work on the model bench.
+     - Not covered. The rows and the fault stand in ``signoff/pending`` as
+       ``vdda_recovery_agreement``, ``vddp_recovery_agreement`` and
+       ``model_rail_slow``.
+   * - 30
+     - Tcrit at ss was taken with VDDA held by an ideal source, which feeds
+       the slow creep after the pulse (45 ns held against 25.9 ns on the
+       clamp-fed rail).
+     - medium
+     - Design failure 18 is corrected with the clamp-fed figure. The pulse
+       on the clamp-fed rail at every corner goes with the work on the
+       retention margin, which rebuilds the tcrit bench.
+     - Not covered in CI-2; ``tcrit_clamp_rail`` stands in
+       ``signoff/pending``. At tt the two rails agree (0.861 and 0.864 ns),
+       so ``critical_time_stretch`` stands.
+   * - 31
+     - The step collapse is ngspice's own: a step diverged across a
+       resolving latch is retried from its NaN solution, which the OSDI PSP
+       devices evaluate.
+     - high
+     - The step limit stays as a workaround, sized per deck: 50 ps on the
+       wake deck, which the crossings run, and 100 ps on the other clocked
+       decks. The cause is design failure 20, and the decks say that their
+       reltol overrides the configuration's.
+     - The wake deck runs through at all seven crossings (wake 81.39 to
+       83.36 ns, 83.34 ns at ss with bcs wiring; datasheet, Section 8), and
+       at ss in CI-2 (83.36 ns).
+   * - 32
+     - Sign-off ran the same macro transients more than once: the wake at
+       every corner in the wake and model benches, a third in retention,
+       the whole checkerboard again at ss and 105 C.
+     - high
+     - rw clocks at 100 MHz (the timing table's shortest period is 5.69 ns)
+       and its run at ss and 105 C reads only the two end words in both
+       polarities. The wake bench runs at ss alone, and the retention
+       bench's wake run, now at 100 MHz with writes offered before READY,
+       carries the wake rows of every corner. The power bench stays at
+       50 MHz. One transient cannot carry the retention, wake and model
+       rows, because the locked rows take them from three benches and
+       sign-off lets no bench use another's run. The faults were not
+       re-aimed.
+     - CI-2: 301 CPU-minutes, rw 113.1 (155.5 in CI-1), wake 7.6 (30.3),
+       retention 60.2 (62.0); datasheet, Section 9. ``ci_time`` stands in
+       ``signoff/pending``.
+   * - 33
+     - dsm/ carried its own spline in place of scipy's, which the
+       specification names.
+     - low
+     - dsm/ takes scipy's not-a-knot CubicSpline again, and the own spline
+       and its tests are gone. The peak search stays Newton iteration on the
+       spline's slope, because scipy's bracketed root finder moved the peak
+       voltages by up to 7.7e-10 relative and needed more iterations.
+     - ``tests/test_dsm.py`` (thesis cell, symmetric separatrix, unequal
+       peaks in both orders, garbled output); icrit's CPU in CI-2, 50.6
+       minutes against 47.5, in the datasheet's Section 9.
+
+6 Review of the plan for the replica-timed read path
+====================================================
+
+The plan for the replica-timed read path was reviewed before any design, by
+hand calculation and short runs of a copy of the column bench with a replica
+added. The findings are listed below. None is covered yet, because the
+replica is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The gates after the replica set SAE: the driver into about 190 fF
+       takes 0.36 ns, so a replica alone brings the read from 3.63 to about
+       2.98 ns at ss and -40 C.
+     - high
+     - The whole read path is budgeted at ss (clock to wordline 1.25 ns,
+       wordline to SAE 0.40 ns, SAE to Q 0.75 ns, 2.40 ns in all), with the
+       SAE driver and the decoder taken along.
+     - Not covered yet; ``read_access_replica`` stands in
+       ``signoff/pending``.
+   * - 35
+     - A replica without its load cells fails no row.
+     - high
+     - The planted slip is the replica bitline's precharge left out, which
+       makes SAE fire on its own offset.
+     - Not covered yet; ``replica_no_precharge`` stands in
+       ``signoff/pending``.
+   * - 36
+     - The split was sized on the slowest of four samples, not of 256
+       cells, and gets about 85 mV against 90 mV.
+     - medium
+     - k, the trip point and the SAE timing are sized for a cell 3 sigma
+       slow against a replica 3 sigma fast, with a column run of that case
+       at every corner.
+     - Not covered yet.
+   * - 37
+     - The work item let CI grow while its budget was missed.
+     - medium
+     - The replica's share sits inside the macro lines of the 150
+       CPU-minutes, with no exception.
+     - Not covered yet; CI's total stands in ``signoff/pending`` as
+       ``ci_time``.
+   * - 38
+     - The replica's load left out the sense amplifier's input (9.6 against
+       15.3 fF), and a tied-off cell sinks 1.52 to 1.64 times a real cell's
+       current.
+     - medium
+     - The replica bitline carries the column's own periphery with its
+       sense amplifier held off, and the hand calculation uses the tied-off
+       cell's current.
+     - Not covered yet.

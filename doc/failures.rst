@@ -283,9 +283,16 @@ at every corner. At ss it stopped with "a start has not settled within 20n",
 because at -40 C a start near the separatrix takes far longer than 20 ns to
 reach a stable state. The settling and pulse windows now grow fourfold, up to
 5.12 us and 2.56 us, until every start has settled, and the tt windows are
-unchanged. At ss the critical time is then 45.0 ns: the 0.42 fF Q-to-QB
-wiring capacitance of the drawn cell kicks QB 80 mV below VSS, and at -40 C it
-recovers slowly.
+unchanged. At ss the critical time is then 45.0 ns. This was first put down
+to the 0.42 fF Q-to-QB wiring capacitance of the drawn cell, which kicks QB
+80 mV below VSS. The TyrSleepRam design review (finding 30) showed that most
+of it is the ideal source that holds VDDA in this bench: after the pulse Q
+creeps for about 40 ns while the pull-up draws about 70 fC from that source.
+The same pulse into an inner cell of the whole extracted array gave 25.9 ns
+with VDDA on its clamp and HDRA, against 44.7 ns with VDDA held, so the
+figure at ss overstates the margin 1.7 times. At tt the two agree (0.861 and
+0.864 ns). The critical time is to be taken on the clamp-fed rail at every
+corner with the work on the retention margin.
 
 19 An address setup test passed without testing the address
 ===========================================================
@@ -322,3 +329,35 @@ every corner and crossing. The wake deck, which the crossings run, takes
 that crossing. The decks' own option line sets reltol 1e-3 and overrides the
 sign-off configuration's 1e-4, because ngspice takes the last option line.
 
+
+21 Sign-off over its CPU budget
+===============================
+
+CI must stay within 150 CPU-minutes summed over its runs, so that a runner of
+two cores finishes inside two hours. Three attempts are recorded.
+
+The first, for the drawn array (commit f8353bd), gave the sleep run with CLK
+held a 10 ns step, cut the hold before a wake to 20 ns and ran the two
+configurations side by side. CI on commit db2c783 took 44 minutes 51 seconds
+and 320 user CPU-minutes, and the sequencer, the model and the flow then
+added about 100.
+
+The second (commit 72065e3) halved every operating point (failure 17), wrote
+two words over a held pattern in the retention entry, cut the clocked sleep
+run to six edges and moved the critical-current sweeps onto a small deck. CI
+took 370 CPU-minutes and 52 minutes 21 seconds.
+
+The third (commit b16bf4e) clocks rw at 100 MHz, reads only the two end words
+for the hot access, runs the wake bench at ss alone with the wake rows of
+every corner moved onto the retention bench's wake run, and clocks that run at
+100 MHz. CI took 301 CPU-minutes and 44 minutes 18 seconds, with every
+figure of the second attempt's rows kept but the hot access (4.156 ns on the
+end words, 4.056 ns on the whole checkerboard at 50 MHz) and the wake time
+(83.36 ns with the 50 ps step, 83.43 ns with 100 ps).
+
+Two causes keep it over. A macro transient costs at least one time step every
+100 ps of clocked time, because the step limit stays (failure 20). The locked
+rows take the main function, the wake time and the model's agreement from
+three benches, retention, wake and model, and sign-off lets no bench use
+another's run, so one sleep-and-wake transient a corner cannot carry all
+three. The figure stands in ``signoff/pending`` as ``ci_time``.

@@ -34,18 +34,19 @@ so the whole macro, logic included, is simulated in ngspice at every corner.
 A real-number model (`rtl/tyrsleepram_model.sv`) takes every parameter from a
 block simulation at its corner and is compared with a transistor wake on the
 whole wake time and on the part that is not counted in clock edges. Six
-planted faults are caught in CI. Everything not met is listed in
-`signoff/pending`, among it CI's CPU time and the 100 ps step limit that the
-macro decks still need.
+planted faults are caught in CI. Everything not met or not built yet is
+listed in `signoff/pending`, among it CI's CPU time and the step limit that
+the clocked macro decks keep as a workaround for ngspice.
 
 ## Results
 
 All figures below come from one CI run, `.ci/run` on a clean clone of commit
-72065e3 with an empty HOME, which took 52 minutes 21 seconds and 370 CPU-minutes on
-8 cores and ended SIGNOFF PASS on both configurations. The macro benches (rw,
-retention, sleep, sleep_clock, wake, power and the macro runs of model)
-simulate the extracted array inside the schematic periphery, with the
-sequencer's gates on VDDC. tcrit takes one cell cut out of the extracted
+b16bf4e with an empty HOME, which took 44 minutes 18 seconds and 301
+CPU-minutes on 8 cores and ended SIGNOFF PASS on both configurations. The
+macro benches (rw, retention, sleep, sleep_clock, wake, power and the macro
+runs of model) simulate the extracted array inside the schematic periphery,
+with the sequencer's gates on VDDC. rw and the retention bench clock the
+macro at 100 MHz, and the wake and power benches at 50 MHz. tcrit takes one cell cut out of the extracted
 array, and icrit, column and sense simulate schematics. The model rows come
 from the real-number model. The last column gives the bench and options that
 repeat a figure alone with `signoff sim signoff/tyrsleepram.toml`. The worst
@@ -57,10 +58,10 @@ corner is given where a row runs at several.
 | function | 0 bits | 0 at every corner | all five | `retention --corner C` |
 | checkerboard | 0 bits | 0 at every corner | all five | `rw --corner C --at vdd=1.08` |
 | read_access | 6 ns | 3.630 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
-| read_access_hot | 6 ns | 4.056 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
+| read_access_hot (end words read in both polarities) | 6 ns | 4.156 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
 | critical_current | 50 nA | 628 nA | ss, sample 68 | `icrit --corner C --samples 100 --at vdd=1.08` |
 | sleep_current (isolation and its driver included) | 1.5 uA | 0.8528 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
-| wake_time (SLEEP from a rising edge) | 100 ns | 83.43 ns | ss, -40 C | `wake --corner ss` |
+| wake_time (SLEEP from a rising edge) | 100 ns | 83.36 ns | ss, -40 C | `wake --corner ss` |
 | active_current (VDD and VDDC) | 150 uA | 99.74 uA | tt, 1.2 V | `power --corner tt` |
 | model_wake_agreement | 20 % | 0.112% | ss | `model --corner C` |
 | sequencer_bench | 0 checks | 0 failed | | `seq_bench` |
@@ -72,7 +73,8 @@ corner is given where a row runs at several.
 | critical_time_stretch | 1 ns (goal) | 0.869 ns, missed | tt | `tcrit --corner tt` |
 | sleep_current_stretch | 0.5 uA (goal) | 0.8528 uA, missed | ff | `sleep --corner ff` |
 | retention_drop | 0.3 V | 0.3960 V | tt | `icrit --corner C --samples 0` |
-| rail_drop_retention, rail_drop_wake | 0.3 V | 0.3951 V | tt | `retention`, `wake --corner C` |
+| rail_drop_retention | 0.3 V | 0.3951 V | tt | `retention --corner C` |
+| rail_drop_wake | 0.3 V | 0.4129 V | ss | `wake --corner ss` |
 | model_rail_drop | 0.3 V | 0.396 V | tt | `model --corner tt` |
 | wake_uncounted_agreement | 20 % | 2.71% | tt | `model --corner C` |
 | ready_rail_agreement | 2 % | 0.132% | sf | `model --corner C` |
@@ -80,12 +82,12 @@ corner is given where a row runs at several.
 | wake_rail_ready | 95 % | 100.13% | ss | `wake --corner ss` |
 | wake_rail_recovery | 95 % | 100.13% | ss | `wake --corner ss` |
 | unselected_wordline | 10 % | 4.65% | ff | `rw --corner C --at vdd=1.08` |
-| sense_split | 90 mV | 1000.0 mV | ss | `rw --corner C --at vdd=1.08` |
+| sense_split | 90 mV | 999.8 mV | ss | `rw --corner C --at vdd=1.08` |
 | sense_offset | 10 mV sigma | 5.56 mV | ss | `sense --corner C --samples 30` |
 | column_errors | 0 bits | 0 on every sample | all five | `column --corner C --samples 4 --at vdd=1.08` |
 | column_split | 30 mV | 1011.8 mV | fs | `column --corner C --samples 4 --at vdd=1.08` |
-| output_cleared | 10 % | 0.0046% | ff | `wake --corner C` |
-| wake_rail_held | 10 mV | 0.0185 mV | tt | `wake --corner C` |
+| output_cleared | 10 % | 0.0046% | ff | `retention --corner C` |
+| wake_rail_held | 10 mV | 0.0170 mV | tt | `retention --corner C` |
 | active_reads | 0 bits | 0 | tt | `power --corner tt` |
 
 The drawn array passes the kit's DRC and LVS in `signoff run
