@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dsm import CriticalCurrent, critical_current, read_columns, read_sweep  # noqa: E402
+from dsm import CriticalCurrent, branch_peak, critical_current, read_columns, read_sweep  # noqa: E402
 from dsm.spice import Session, SimulationError, conditions, deck_head, printed, run, values  # noqa: E402
 
 ARRAY        = ROOT / "spice" / "array.sp"
@@ -26,6 +26,7 @@ PROBE        = f"xarray.{PROBE_CELL}"
 HELD_PROBE   = "xprobe"
 SWEEP_POINTS = 33
 DENSE_POINTS = 13
+CLAMP_STEP   = 5e-3
 
 # Each kit lv MOS subcircuit holds one device, N<subcircuit>, whose geometry,
 # threshold and mobility are drawn per instance (agauss in
@@ -165,7 +166,7 @@ def cell_node(cell, side, extracted=False):
     return f"xarray.{cell}{'_' if extracted else '.'}{side}"
 
 
-def array_deck(settings, title, extracted=False, vectors=None):
+def array_deck(settings, title, extracted=False, vectors=None, clamp_sweep=False):
     """Sleeping array on the clamp, its operating point and what later decks take over.
 
     The op finds the rail where clamp and header current meet the leakage of
@@ -173,7 +174,8 @@ def array_deck(settings, title, extracted=False, vectors=None):
     nets on the probe cell's pins and the mismatch draw of each of its
     devices, which the probe deck takes over. With `extracted`, the array is
     the flat extraction in the sign-off netlist, whose cell nodes carry the
-    cell's name (xr0c0_q).
+    cell's name (xr0c0_q). With `clamp_sweep`, the probe's high node is
+    then pulled down from where it sits, with the rail left on its clamp.
     """
     _, cells = array_ports()
     if extracted:
@@ -224,6 +226,16 @@ def array_deck(settings, title, extracted=False, vectors=None):
         high, low = (guess, 0.0) if data else (0.0, guess)
         lines.append(f".nodeset v({cell_node(cell, 'q', extracted)})={high:.3f} "
                      f"v({cell_node(cell, 'qb', extracted)})={low:.3f}")
+    probe_q = cell_node(PROBE_CELL, 'q', extracted)
+    if clamp_sweep:
+        # open until the operating point has been found, then a 1 ohm force
+        lines += [
+            "",
+            "* node force on the probe's high node",
+            "vbase base 0 0",
+            "vforce force base 0",
+            f"rforce force {probe_q} 1e15",
+        ]
     lines += [
         "",
         ".control",
@@ -231,15 +243,23 @@ def array_deck(settings, title, extracted=False, vectors=None):
         "op",
         "let rail = v(vdda)",
         "let supply = -i(vdd)",
-        f"let node_q = v({cell_node(PROBE_CELL, 'q', extracted)})",
+        f"let node_q = v({probe_q})",
         f"let node_qb = v({cell_node(PROBE_CELL, 'qb', extracted)})",
         "echo RAIL $&rail $&supply $&node_q $&node_qb",
         "set numdgt=15",
         "print " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
     ]
+    if clamp_sweep:
+        lines += [
+            "let bottom = 0 - node_q",
+            "alter vbase dc = $&node_q",
+            "alter rforce = 1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"dc vforce 0 $&bottom {-CLAMP_STEP:g}",
+            f"wrdata clamp_sweep.txt v({probe_q}) i(vforce) v(vdda)",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -388,6 +408,25 @@ def measure(settings, name="icrit", reference_points=0):
     return margin, reference
 
 
+def measure_on_clamp(settings, name="icrit_clamp"):
+    """Rail in sleep and the peak current drawn from the probe's high node with the rail on its clamp.
+
+    The probe stores Q high, and the current that pulls Q down is drawn
+    through its pull-up from VDDA, which only the clamp and the off header
+    feed. The rail sags with the node until the state folds.
+    """
+    folder = settings["folder"]
+    (folder / "clamp_sweep.txt").unlink(missing_ok=True)
+    deck = array_deck(settings, f"{name}, {settings['corner']}", clamp_sweep=True)
+    text = run(folder, name, deck)
+    rail, supply = sleeping_rail(text, settings["vdd"])
+    table = read_columns(folder / "clamp_sweep.txt", 4, min_rows=SWEEP_POINTS)
+    node, drawn, vdda = table[:, 1], table[:, 2], table[:, 3]
+    peak = branch_peak(node, drawn)
+    sag = float(np.interp(peak.voltage, node[::-1], vdda[::-1]))
+    return rail, supply, peak, sag
+
+
 def rail_and_margin(settings, name="icrit"):
     """Rail, supply current in sleep and the refined N-curve peaks."""
     margin, _ = measure(settings, name)
@@ -402,11 +441,22 @@ def main():
     parser = argparse.ArgumentParser(description="retention rail and critical current")
     parser.add_argument("--reference", type=int, default=0, metavar="POINTS",
                         help="also sweep the whole curve in POINTS points and compare its peaks")
+    parser.add_argument("--on-clamp", action="store_true",
+                        help="the N-curve's high-node peak with VDDA left on its clamp, header and array")
     options = parser.parse_args()
     if options.reference and options.reference < SWEEP_POINTS:
         parser.error(f"a reference sweep needs at least {SWEEP_POINTS} points")
 
     settings = conditions()
+    if options.on_clamp:
+        rail, supply, peak, sag = measure_on_clamp(settings)
+        print(f"rail_v = {rail:.6g}")
+        print(f"icrit_na = {peak.current * 1e9:.6g}")
+        print(f"peak_node_v = {peak.voltage:.6g}")
+        print(f"peak_rail_v = {sag:.6g}")
+        print(f"# supply current in sleep {supply * 1e9:.6g} nA")
+        return
+
     margin, reference = measure(settings, reference_points=options.reference)
     result = margin.refined
     print(f"rail_v = {margin.rail:.6g}")

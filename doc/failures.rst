@@ -361,3 +361,80 @@ rows take the main function, the wake time and the model's agreement from
 three benches, retention, wake and model, and sign-off lets no bench use
 another's run, so one sleep-and-wake transient a corner cannot carry all
 three. The figure stands in ``signoff/pending`` as ``ci_time``.
+
+22 The sleeping rail has no DC strength at ss
+=============================================
+
+With VDDA left on its clamp, header and array, the nominal cell at ss, 1.08 V,
+-40 C gives up its stored state at 8.37 nA drawn from its high node, against
+800 nA on a held rail (row ``critical_current_on_clamp``, at least 50 nA).
+The clamp carries only the array's 31 pA there, so the rail sags with the
+node, from 0.663 to 0.439 V at the peak. At sf the figure is 60.4 nA, and at
+tt, ff and fs it is 191 to 694 nA, where the array leaks 0.1 to 461 nA.
+
+A first attempt put a bleed from VDDA to VSS into the clamp cell, a PMOS of
+0.15/10 um with its gate on VSS, which sinks about 30 nA at 0.6 V and ss and
+90 nA at ff, and widened both clamp diodes so that the cold rail stays up.
+The trials were run on the nominal cell at every corner with the icrit and
+icrit_clamp benches, on a copy of the clamp's netlist that was not committed.
+They are listed in the following table, with the sleep current of array,
+clamp, header and bleed at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp diodes (um)
+     - Bleed (um)
+     - On-clamp at ss (nA)
+     - Held rail at ss (nA)
+     - Rail at ss (V)
+     - Drop at fs (V)
+     - Rail current at ff (nA)
+   * - 1/1, no bleed
+     - none
+     - 8.4
+     - 800
+     - 0.663
+     - 0.443
+     - 461
+   * - 4/1
+     - 0.15/10
+     - 29.3
+     - 102
+     - 0.524
+     - 0.361
+     - 739
+   * - 6/1
+     - 0.15/10
+     - 45.6
+     - 153
+     - 0.544
+     - 0.325
+     - 781
+   * - 8/1
+     - 0.15/10
+     - 62.9
+     - 203
+     - 0.559
+     - 0.297
+     - 813
+   * - 8/1
+     - 0.15/5
+     - 60.0
+     - 149
+     - 0.543
+     - 0.317
+     - 1086
+
+The leakage that the clamp must balance spans 31 pA at ss to 461 nA at ff,
+and a diode's current changes e-fold in about 52 mV at -40 C but 85 mV at
+105 C. A clamp strong enough to hold the cold rail up with a bleed that
+gives it DC strength therefore lifts the hot rail towards VDD. The 8/1 clamp
+meets 50 nA at ss but leaves fs 3 mV short of the 0.3 V retention drop, and
+the stronger bleed would bring the macro's sleep current at ff to about
+1.48 uA, against its 1.5 uA limit. That figure is an estimate, the rail
+current plus the 0.39 uA that the rest of the macro draws at ff in CI-2; the
+sleep bench was not run on the trials. None was taken into the circuit. The next attempts
+are a bleed that falls with temperature less than the leakage rises, and a
+stronger hold in the cell (shorter pull-up, wider pull-down), which lowers the
+rail at which the cell holds and so the clamp strength that it needs.

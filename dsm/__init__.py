@@ -3,11 +3,11 @@
 # ============================================================================
 
 from .reader import OutputError, read_columns, read_sweep
-from .ncurve import Peak, CriticalCurrent, critical_current
+from .ncurve import Peak, CriticalCurrent, branch_peak, critical_current
 from .separatrix import NoCrossing, trace_separatrix, fit_cubic, crossing_time
 
 __all__ = [
     "OutputError", "read_columns", "read_sweep",
-    "Peak", "CriticalCurrent", "critical_current",
+    "Peak", "CriticalCurrent", "branch_peak", "critical_current",
     "NoCrossing", "trace_separatrix", "fit_cubic", "crossing_time",
 ]

@@ -90,6 +90,37 @@ def critical_current(voltage, current, tolerance=1e-9, refine=None, points=DENSE
     return CriticalCurrent(high=peaks[+1.0], low=peaks[-1.0])
 
 
+def branch_peak(voltage, drawn, tolerance=1e-9):
+    """Largest current drawn from a stored high node before the cell flips.
+
+    `voltage` is the forced node in sweep order, from the stored state down,
+    and `drawn` the current taken out of the node to hold it there. Where
+    the rail sags with the node, the state folds and the cell flips, after
+    which the node needs current pushed in. The branch before the fold is
+    splined and its peak found by Newton iteration on the slope.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    drawn = np.asarray(drawn, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != drawn.shape:
+        raise ValueError("branch: voltage and current must be equal 1-D arrays")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(drawn))):
+        raise ValueError("branch holds a value that is not finite")
+    if voltage.size < 2 or not np.all(np.diff(voltage) < 0):
+        raise ValueError("branch must be swept down from the stored state")
+
+    # first point past the largest drawn current where the node needs current pushed in
+    running = np.maximum.accumulate(drawn)
+    flipped = np.flatnonzero((drawn < 0.0) & (running > 0.0))
+    if flipped.size == 0:
+        raise ValueError("the cell never flips within the sweep")
+    end = int(flipped[0])
+    if end < 5:
+        raise ValueError(f"the branch before the flip holds {end} points, at least 5 are needed")
+    branch_voltage, branch_current = voltage[:end][::-1], drawn[:end][::-1]
+    spline = CubicSpline(branch_voltage, branch_current)
+    return _peak(spline, branch_voltage, branch_current, +1.0, tolerance)
+
+
 def _curve(voltage, current, what):
     voltage = np.asarray(voltage, dtype=float)
     current = np.asarray(current, dtype=float)

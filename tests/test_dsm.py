@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from dsm import (NoCrossing, OutputError, critical_current, crossing_time, fit_cubic,
+from dsm import (NoCrossing, OutputError, branch_peak, critical_current, crossing_time, fit_cubic,
                  read_columns, read_sweep, trace_separatrix)
 from dsm.spice import Session, SimulationError, deck_head, printed, run, values
 
@@ -244,6 +244,55 @@ def test_bad_dense_sweep_fails(fault):
 
 
 # ----------------------------------------------------------------------------
+#  Branch on a sagging rail
+# ----------------------------------------------------------------------------
+
+def _sagging_branch(step=0.005, peak=8.4e-9, at=0.31, fold=0.22):
+    """High node pulled down from 0.663 V: a parabola to the fold, then the flipped cell."""
+    voltage = np.arange(0.663, 0.0, -step)
+    drawn = np.where(voltage > fold, peak - 2e-7 * (voltage - at) ** 2, -2e-6)
+    return voltage, drawn
+
+
+def test_branch_peak_of_a_known_parabola():
+    voltage, drawn = _sagging_branch()
+    found = branch_peak(voltage, drawn)
+    assert found.current == pytest.approx(8.4e-9, rel=1e-9)
+    assert found.voltage == pytest.approx(0.31, abs=1e-6)
+
+
+@pytest.mark.parametrize("peak", [3e-9, 50e-9])
+def test_branch_peak_follows_the_peak_not_the_flip(peak):
+    voltage, drawn = _sagging_branch(peak=peak)
+    assert branch_peak(voltage, drawn).current == pytest.approx(peak, rel=1e-9)
+
+
+def test_branch_peak_stops_at_the_first_flip():
+    voltage, drawn = _sagging_branch()
+    # a second, larger hump after the flip belongs to the other state
+    drawn = np.where(voltage < 0.1, 5e-8, drawn)
+    assert branch_peak(voltage, drawn).current == pytest.approx(8.4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("fault", ["rising", "nan", "no_flip", "flip_at_once", "peak_at_fold"])
+def test_bad_branch_fails(fault):
+    voltage, drawn = _sagging_branch()
+    if fault == "rising":
+        voltage, drawn = voltage[::-1], drawn[::-1]
+    elif fault == "nan":
+        drawn = drawn.copy()
+        drawn[40] = np.nan
+    elif fault == "no_flip":
+        drawn = np.where(drawn < 0.0, 1e-9, drawn)
+    elif fault == "flip_at_once":
+        drawn = np.where(voltage < 0.65, -2e-6, 1e-9)
+    elif fault == "peak_at_fold":
+        drawn = np.where(voltage > 0.22, 1e-8 * (0.663 - voltage), -2e-6)
+    with pytest.raises(ValueError):
+        branch_peak(voltage, drawn)
+
+
+# ----------------------------------------------------------------------------
 #  ngspice output
 # ----------------------------------------------------------------------------
 
@@ -339,6 +388,18 @@ def test_probe_pins_and_draws_of_the_schematic_array():
     assert len(vectors) == 24
     assert vectors[0] == "@n.xarray.xr0c0.xmpu1.nsg13_lv_pmos[w]"
     assert vectors[-1] == "@n.xarray.xr0c0.xmpg2.nsg13_lv_nmos[factuo]"
+
+
+def test_clamp_deck_forces_the_probe_only_after_its_operating_point(tmp_path):
+    settings = {"folder": tmp_path, "netlist": CASES / "icrit_bitcell.spice",
+                "header": tmp_path / "header.spice", "corner": "tt", "vdd": 1.08}
+    deck = icrit.array_deck(settings, "clamp", clamp_sweep=True).splitlines()
+    assert "rforce force xarray.xr0c0.q 1e15" in deck
+    control = deck[deck.index(".control"):]
+    order = [control.index(line) for line in
+             ("op", "alter vbase dc = $&node_q", "alter rforce = 1", "dc vforce 0 $&bottom -0.005")]
+    assert order == sorted(order)
+    assert "rforce" not in "\n".join(icrit.array_deck(settings, "plain"))
 
 
 def test_cell_with_other_devices_is_refused():
