@@ -418,7 +418,7 @@ def measure_on_clamp(settings, name="icrit_clamp"):
     folder = settings["folder"]
     (folder / "clamp_sweep.txt").unlink(missing_ok=True)
     deck = array_deck(settings, f"{name}, {settings['corner']}", clamp_sweep=True)
-    text = run(folder, name, deck)
+    text = run(folder, name, deck, folds=True)
     rail, supply = sleeping_rail(text, settings["vdd"])
     table = read_columns(folder / "clamp_sweep.txt", 4, min_rows=SWEEP_POINTS)
     node, drawn, vdda = table[:, 1], table[:, 2], table[:, 3]

@@ -551,6 +551,53 @@ doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-2.
 .. image:: icrit_distribution.png
    :alt: critical current of 100 mismatch samples at each corner with the 50 nA limit
 
+The critical current above is taken with VDDA held where the clamp sets it.
+In sleep, VDDA is fed only by the clamp and the off HDRA, which carry the
+array's leakage, so a current drawn from a cell's high node also pulls the
+rail down through its pull-up. The bench ``icrit_clamp`` pulls the nominal
+cell's high node down in the whole sleeping array, with VDDA left on its
+clamp, header and array, and takes the largest current before the cell flips
+(``dsm.branch_peak``, a spline through a 5 mV sweep and Newton iteration on
+its slope). The figures at 1.08 V are given in the following table from
+CI-3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail (V)
+     - On the clamp (nA)
+     - Rail at the peak (V)
+   * - tt, 27 C
+     - 0.7103
+     - 190.8
+     - 0.469
+   * - ss, -40 C
+     - 0.6631
+     - 8.37
+     - 0.439
+   * - ff, 105 C
+     - 0.5890
+     - 694.5
+     - 0.490
+   * - sf, -40 C
+     - 0.6483
+     - 60.4
+     - 0.400
+   * - fs, 105 C
+     - 0.6370
+     - 385.9
+     - 0.528
+
+The two figures cover different disturbances. A DC current drawn from a cell
+needs the rail's DC strength, which at -40 C is only the array's leakage of
+tens of picoamperes through the clamp, so at ss the cell gives way at
+8.37 nA, under the 50 nA of the project row ``critical_current_on_clamp``.
+A pulse whose charge is small against that of the rail's capacitance is
+carried by the capacitance, and the held-rail figure applies to it. The row
+is missed at ss and stands in ``signoff/pending``; design failure 22 gives
+the attempts at a rail with DC strength.
+
 The N-curves of the nominal cell at each corner's own supply are shown in the
 following figure. It was made by ``python3 doc/plot_ncurve.py doc/ncurve.png
 CORNER=FOLDER ...`` from the ``ncurve.txt`` and ``command.log`` that each

@@ -363,7 +363,10 @@ commit 72065e3).
      - The cell's long pull-up costs retention margin rather than leakage.
      - low
      - Left for the work on the stretch rows, which trades the pull-up for a
-       stronger hold and a lower hot rail.
+       stronger hold and a lower hot rail. A pull-up of 0.15/0.25 um was
+       tried on the schematic: 1300 against 800 nA on the held rail at ss,
+       but 7.48 against 8.37 nA with the rail on its clamp (design failure
+       22).
      - Not covered yet. It goes with the work that stretches the retention
        margin, with the column bench at sf checking write margin.
    * - 24
@@ -371,10 +374,14 @@ commit 72065e3).
        array's rail has almost no DC strength (8.4 nA at ss on its own
        clamp against 800 nA held).
      - high
-     - Not fixed yet. The rail is to be given DC strength, and a row on the
-       N-curve taken with VDDA on its own clamp added.
-     - Marked for the work on the retention margin. No row covers it in
-       CI-2.
+     - The icrit bench also pulls the nominal cell's high node down with
+       VDDA left on its clamp, header and array (bench ``icrit_clamp``,
+       ``dsm.branch_peak``). The rail is not given DC strength yet: the first
+       two attempts are in design failure 22.
+     - Project row ``critical_current_on_clamp``, at least 50 nA at every
+       corner: missed at ss with 8.37 nA, met at the other four (60.4 to
+       694.5 nA), and listed in ``signoff/pending``. The worst mismatch
+       sample on its clamp is not measured yet.
    * - 25
      - The model's wake agreement could not fail, since most of the wake is
        counted edges and the access came from the compared run.

@@ -434,7 +434,15 @@ meets 50 nA at ss but leaves fs 3 mV short of the 0.3 V retention drop, and
 the stronger bleed would bring the macro's sleep current at ff to about
 1.48 uA, against its 1.5 uA limit. That figure is an estimate, the rail
 current plus the 0.39 uA that the rest of the macro draws at ff in CI-2; the
-sleep bench was not run on the trials. None was taken into the circuit. The next attempts
-are a bleed that falls with temperature less than the leakage rises, and a
-stronger hold in the cell (shorter pull-up, wider pull-down), which lowers the
-rail at which the cell holds and so the clamp strength that it needs.
+sleep bench was not run on the trials. None was taken into the circuit.
+
+A second attempt tried the cell instead: the pull-up shortened from 0.50 to
+0.25 um, on the committed clamp. The held-rail figure at ss rose from 800 to
+1300 nA, but the on-clamp figure fell from 8.37 to 7.48 nA at ss and moved
+from 60.4 to 59.2 nA at sf, while the rail current at ff rose from 461 to
+542 nA. The cell is not what gives way on the clamp: the rail sags until no
+cell could hold, so a stronger hold does not replace DC strength in the
+rail. In that sweep the point past the fold needed source stepping, which the
+bench now accepts where a fold is expected (``dsm.spice.failures``). The next
+attempt is a bleed whose share of the clamp current stays small at 105 C, so
+that the clamp can be made strong enough for ss without lifting fs and ff.

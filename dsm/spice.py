@@ -53,7 +53,21 @@ def _environment():
     return dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"), OMP_NUM_THREADS="1")
 
 
-def run(folder, name, deck, timeout=600):
+def failures(text, folds=False):
+    """Lines of an ngspice log that void its results.
+
+    A sweep across a fold has no solution near the last point once the state
+    is gone, so Newton and gmin stepping fail there and source stepping finds
+    the other state. With `folds`, a failed gmin stepping that source
+    stepping recovered is therefore not counted.
+    """
+    bad = [match.group(0).strip() for match in FAILURE.finditer(text)]
+    if folds and re.search(r"(?im)^.*source stepping completed", text):
+        bad = [line for line in bad if not re.search(r"(?i)gmin stepping failed", line)]
+    return bad
+
+
+def run(folder, name, deck, timeout=600, folds=False):
     """Write `deck` as NAME.sp in `folder`, run ngspice and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -70,7 +84,7 @@ def run(folder, name, deck, timeout=600):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{path}: ngspice exit {done.returncode}, see {log}")
-    bad = [match.group(0).strip() for match in FAILURE.finditer(text)]
+    bad = failures(text, folds)
     if bad:
         raise SimulationError(f"{path}: {bad[0]} (see {log})")
     return text

@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 
 from dsm import (NoCrossing, OutputError, branch_peak, critical_current, crossing_time, fit_cubic,
                  read_columns, read_sweep, trace_separatrix)
-from dsm.spice import Session, SimulationError, deck_head, printed, run, values
+from dsm.spice import Session, SimulationError, deck_head, failures, printed, run, values
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -346,6 +346,28 @@ def test_session_fails_on_simulator_errors(tmp_path):
         Session(tmp_path, "missing", ".include /no/such/file.sp\n.end\n")
     with pytest.raises(SimulationError):
         Session(tmp_path, "renamed", deck.replace(".end", ".nodeset v(x1.q)=1\n.control\nop\n.endc\n.end"))
+
+
+FOLD_LOG = """No. of Data Rows : 136
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+
+def test_a_fold_recovered_by_source_stepping_passes_only_where_folds_are_expected():
+    assert failures(FOLD_LOG)
+    assert failures(FOLD_LOG, folds=True) == []
+
+
+@pytest.mark.parametrize("ending", ["Warning: source stepping failed\n", "Error: no convergence in dc sweep\n",
+                                    ""])
+def test_a_fold_without_recovery_still_fails(ending):
+    text = FOLD_LOG.replace("Note: Source stepping completed\n", ending)
+    assert failures(text, folds=True)
 
 
 def test_echoed_values_must_be_there_once():

@@ -73,6 +73,7 @@ corner is given where a row runs at several.
 | critical_time_stretch | 1 ns (goal) | 0.869 ns, missed | tt | `tcrit --corner tt` |
 | sleep_current_stretch | 0.5 uA (goal) | 0.8528 uA, missed | ff | `sleep --corner ff` |
 | retention_drop | 0.3 V | 0.3960 V | tt | `icrit --corner C --samples 0` |
+| critical_current_on_clamp (VDDA on its clamp, nominal cell) | 50 nA | 8.37 nA, missed (CI-3) | ss | `icrit_clamp --corner C --at vdd=1.08` |
 | rail_drop_retention | 0.3 V | 0.3951 V | tt | `retention --corner C` |
 | rail_drop_wake | 0.3 V | 0.4129 V | ss | `wake --corner ss` |
 | model_rail_drop | 0.3 V | 0.396 V | tt | `model --corner tt` |
