@@ -376,8 +376,9 @@ commit 72065e3).
      - high
      - The icrit bench also pulls the nominal cell's high node down with
        VDDA left on its clamp, header and array (bench ``icrit_clamp``,
-       ``dsm.branch_peak``). The rail is not given DC strength yet: the first
-       two attempts are in design failure 22.
+       ``dsm.branch_peak``). The rail is not given DC strength yet: three
+       attempts are in design failure 22, and none kept every other row
+       with margin.
      - Project row ``critical_current_on_clamp``, at least 50 nA at every
        corner: missed at ss with 8.37 nA, met at the other four (60.4 to
        694.5 nA), and listed in ``signoff/pending``. The worst mismatch

@@ -443,6 +443,17 @@ from 60.4 to 59.2 nA at sf, while the rail current at ff rose from 461 to
 542 nA. The cell is not what gives way on the clamp: the rail sags until no
 cell could hold, so a stronger hold does not replace DC strength in the
 rail. In that sweep the point past the fold needed source stepping, which the
-bench now accepts where a fold is expected (``dsm.spice.failures``). The next
-attempt is a bleed whose share of the clamp current stays small at 105 C, so
-that the clamp can be made strong enough for ss without lifting fs and ff.
+bench now accepts where a fold is expected (``dsm.spice.failures``).
+
+A third attempt sat between the trials of the first: clamp diodes of 7/1 um
+and a bleed of 0.15/7 um. It gave 53.0 nA on the clamp at ss (rail 0.543 V,
+sagging to 0.498 V at the peak), 151 nA on the held rail at ss, a retention
+drop of 0.320 V at fs and 913 nA of rail current at ff, which with the rest
+of the macro's 0.39 uA in CI-2 would be about 1.30 uA of sleep current
+against the 1.5 uA limit. Every margin is under 7% on the nominal cell, the
+mismatch samples on the clamp were not run, and the sleep current would move
+further from the 0.5 uA stretch row, so it was not taken into the circuit
+either. The three attempts show that the two-diode clamp cannot give the
+cold rail DC strength without lifting the hot rail towards VDD, because the
+leakage that it balances spans four decades over the corners. The row stays
+pending with the committed design's 8.37 nA at ss.

@@ -58,11 +58,11 @@ def failures(text, folds=False):
 
     A sweep across a fold has no solution near the last point once the state
     is gone, so Newton and gmin stepping fail there and source stepping finds
-    the other state. With `folds`, a failed gmin stepping that source
+    the other state. With `folds`, a failed gmin stepping that a later
     stepping recovered is therefore not counted.
     """
     bad = [match.group(0).strip() for match in FAILURE.finditer(text)]
-    if folds and re.search(r"(?im)^.*source stepping completed", text):
+    if folds and re.search(r"(?im)^.*(true gmin|source) stepping completed", text):
         bad = [line for line in bad if not re.search(r"(?i)gmin stepping failed", line)]
     return bad
 

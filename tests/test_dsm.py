@@ -358,9 +358,12 @@ Note: Source stepping completed
 """
 
 
-def test_a_fold_recovered_by_source_stepping_passes_only_where_folds_are_expected():
-    assert failures(FOLD_LOG)
-    assert failures(FOLD_LOG, folds=True) == []
+@pytest.mark.parametrize("recovered", [FOLD_LOG, FOLD_LOG.replace(
+    "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n",
+    "Note: True gmin stepping completed\n")])
+def test_a_recovered_fold_passes_only_where_folds_are_expected(recovered):
+    assert failures(recovered)
+    assert failures(recovered, folds=True) == []
 
 
 @pytest.mark.parametrize("ending", ["Warning: source stepping failed\n", "Error: no convergence in dc sweep\n",
