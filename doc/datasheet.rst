@@ -210,19 +210,19 @@ edge. ISO rises one edge before the headers turn off and falls N_WAKE edges
 after they turn on, so no wordline can rise while VDDA or VDDP is low. A SLEEP
 request withdrawn in DRAIN or ISOLATE turns back without turning a header off,
 and a header is never off while ISO is 0. N_WAKE is sized from the slowest
-recovery of VDDA and VDDP over the corners. In CI-2 the slowest is VDDP at
+recovery of VDDA and VDDP over the corners. In CI-3 the slowest is VDDP at
 ss, with a time constant of 3.387 ns in the model bench's block
 simulation (VDDA is slowest at fs, with 2.85 ns), so it is within 5% of
 VDD about 10 ns after HDRP turns on. N_WAKE = 2 leaves the second cycle for a
 full precharge of the bitlines, and VDDA stands at 100.1% of VDD where
-READY rises at ss (row ``wake_rail_ready``, CI-2).
+READY rises at ss (row ``wake_rail_ready``, CI-3).
 
 SLEEP comes from a register of the chip on CLK, so it changes a clock to
 output after a rising edge and is sampled one period later. From that change
 the wake takes N_WAKE + 2 periods, less the clock to output, plus the read
 access: one period to the sampling edge, N_WAKE periods in WAKE and one more
 to the first accepted edge. With T the CLK period, the wake time at ss is
-4T - 0.3 ns + 3.66 ns in CI-2, which is 83.36 ns at
+4T - 0.3 ns + 3.66 ns in CI-3, which is 83.36 ns at
 50 MHz. It meets the specification's 100 ns for T up to 24.16 ns, so the
 lowest CLK frequency for the wake limit is 41.4 MHz. A slower clock leaves
 the rails more time, so only the counted periods grow.
@@ -243,11 +243,12 @@ the registers lose their state and the output latches are cleared.
 4.1 Run and netlists
 --------------------
 
-Every figure in this section and the following ones comes from CI-2 unless it
-names another run. CI-2 is ``.ci/run`` on a clean clone of commit b16bf4e
+Every figure in this section and the following ones comes from CI-3 unless it
+names another run. CI-3 is ``.ci/run`` on a clean clone of commit b1d1520
 with an empty HOME and a copy of the shared folder beside it, on 8 cores. It
-took 44 minutes 18 seconds of wall time and 301 CPU-minutes, and both
-configurations ended SIGNOFF PASS. The netlist behind each bench is given in
+took 41 minutes 24 seconds of wall time and 299 CPU-minutes. The array's
+configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with the one
+failed row, ``critical_current_on_clamp`` at ss, in ``signoff/pending``. The netlist behind each bench is given in
 the following table.
 
 .. list-table::
@@ -288,7 +289,7 @@ corner.
 
    * - Row
      - Limit
-     - CI-2
+     - CI-3
      - Worst at
      - Netlist
    * - ``checkerboard``, wrong bits of a checkerboard and its inverse
@@ -366,7 +367,7 @@ the extracted array.
 
    * - Row
      - Limit
-     - CI-2
+     - CI-3
      - Worst at
    * - ``function_tt``, ``function``, wrong bits after sleep and wake
      - 0
@@ -477,7 +478,7 @@ and the bitline periphery.
 
 The sleep bench's rail (row ``sleep_rail``) is shown over the corners in the
 following figure, made by ``python3 doc/plot_datasheet.py RUN --only vret``
-from the ``spec/values.csv`` of CI-2.
+from the ``spec/values.csv`` of CI-3.
 
 .. image:: vret_corners.png
    :alt: retention rail in sleep at the five corners
@@ -546,7 +547,7 @@ at least 50 nA on every sample.
 
 The smallest sample, 628 nA (ss, sample 68), is 12.6 times the limit. The
 samples are shown in the following figure, made by ``python3
-doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-2.
+doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-3.
 
 .. image:: icrit_distribution.png
    :alt: critical current of 100 mismatch samples at each corner with the 50 nA limit
@@ -558,8 +559,7 @@ rail down through its pull-up. The bench ``icrit_clamp`` pulls the nominal
 cell's high node down in the whole sleeping array, with VDDA left on its
 clamp, header and array, and takes the largest current before the cell flips
 (``dsm.branch_peak``, a spline through a 5 mV sweep and Newton iteration on
-its slope). The figures at 1.08 V are given in the following table from
-CI-3.
+its slope). The figures at 1.08 V from CI-3 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -611,7 +611,7 @@ The critical time is the time for a pulse of twice the critical current to
 carry the cell across its separatrix. It is taken on the drawn cell: one inner
 cell cut out of the extracted array with its wiring capacitance, its
 neighbours held at their sleeping voltages. It is 0.869 ns at tt on the
-0.805 V rail of 1.2 V (row ``critical_time_stretch``, CI-2), against
+0.805 V rail of 1.2 V (row ``critical_time_stretch``, CI-3), against
 0.560 ns for the schematic cell, and misses the 1 ns stretch goal. The pulse
 run once inside the whole extracted array crossed at 0.8684 ns against
 0.8686 ns for the cut-out cell (a run at tt outside CI). The critical time
@@ -624,7 +624,7 @@ devices.
 Each planted fault is a deliberate test patch in ``tests/faults/``, which
 ``signoff run`` applies to a copy of the project. The faults are listed in the
 following table with the row that caught each, the figure under the fault and
-the run time, from CI-2.
+the run time, from CI-3.
 
 .. list-table::
    :header-rows: 1
@@ -636,24 +636,24 @@ the run time, from CI-2.
    * - One clamp diode shorted (``clamp_diode_shorted.patch``)
      - ``retention_drop``
      - 0.215 V at tt, all five corners under 0.3 V
-     - 34 s
+     - 30 s
    * - The same patch on the model bench (``clamp_diode_shorted_model``)
      - ``model_rail_drop``
      - 0.215 V at tt, model V_RET 0.985 V against 0.804 V
-     - 241 s
+     - 231 s
    * - The model's read three times slower (``model_access_slow.patch``)
      - ``wake_uncounted_agreement_tt``
      - 191.8% at tt
-     - 260 s
+     - 255 s
    * - HDRA at a tenth of its width (``header_array_narrow.patch``)
      - ``wake_rail_recovery``
      - 88.9% at ss
-     - 325 s
+     - 314 s
    * - One bitline contact left out of the cell
        (``array_bitline_contact.patch``)
      - LVS of ``signoff/array.toml``
      - LVS mismatch
-     - 7 s
+     - 5 s
    * - ISO released one edge before the wake count ends
        (``seq_iso_early.patch``)
      - ``sequencer_bench``
@@ -810,7 +810,7 @@ compared with. They are listed in the following table.
      - the macro awake with a write and a read that toggles all 16 Q bits;
        I_IDLE before the first edge, with CLK stopped
 
-The parameters from CI-2 are listed in the following table. Times are in ns
+The parameters from CI-3 are listed in the following table. Times are in ns
 (TAU_SLEEP_A in us), currents in uA.
 
 .. list-table::
@@ -887,7 +887,7 @@ V_HOLD comes from 100 draws in one deck with one seed, not from the 100 seeds
 of the ``critical_current`` row, so it is the same kind of figure but not the
 same samples. The parameter sets are written to the generated file
 ``rtl/tyrsleepram_corners.svh`` by ``rtl/gen_corners.py`` from the run folders
-of CI-2, so that a chip simulation picks a corner without ngspice, for example
+of CI-3, so that a chip simulation picks a corner without ngspice, for example
 ``tyrsleepram_model #(`TYRSLEEPRAM_SS) ram (...)``.
 
 The model is compared with a transistor wake on the wake bench's timing,
@@ -939,7 +939,7 @@ counted, beside the specification's ``model_wake_agreement`` (at most 20%).
      - 0.093
 
 The model's own rail is held to a drop of at least 0.3 V below VDD at tt by
-the row ``model_rail_drop``, 0.396 V V in CI-2, which the shorted-clamp
+the row ``model_rail_drop``, 0.396 V V in CI-3, which the shorted-clamp
 fault must fail. The planted slow-access fault (``model_access_slow.patch``,
 the model's read three times slower) is aimed at the copy of
 ``wake_uncounted_agreement`` at tt (Section 4.6).
@@ -977,14 +977,14 @@ given in the following table.
    * - Placed cells with fill
      - 956 um2 (74%)
 
-The rows of the sequencer from CI-2 are given in the following table.
+The rows of the sequencer from CI-3 are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - CI-2
+     - CI-3
    * - ``sequencer_bench``, failed checks of the self-checking bench around
        the model
      - 0
@@ -1049,7 +1049,7 @@ The layout is shown in the following figure, made by
 
 The array passes the kit's DRC deck with no error and matches
 ``spice/array.sp`` in LVS (1944 devices and 50 ports), both in ``signoff run
-signoff/array.toml`` of CI-2. Two of the kit's rules are also measured by the
+signoff/array.toml`` of CI-3. Two of the kit's rules are also measured by the
 project's own script ``layout/rules.py`` (``make rules``). The margins are
 given in the following table.
 
@@ -1070,7 +1070,7 @@ given in the following table.
 The worst N+ point lies 1.26 um from a tie, because every cell carries one.
 The tightest wide-line space is on Metal1 at the array's edge. The extracted
 bitline, one column with its 16 access devices, is 7.50 fF at ss (row
-``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-2), a third of
+``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-3), a third of
 what the read-access budget allows.
 
 7.2 Area
@@ -1093,7 +1093,7 @@ table, each marked drawn or estimated.
    * - Array with its dummy ring and edge rails (``array.area_um2``)
      - 2120.4
      - 8.28
-     - drawn, ``signoff/array.toml`` in CI-2
+     - drawn, ``signoff/array.toml`` in CI-3
    * - Periphery, headers and clamp, cell area before routing
      - 3448
      - 13.5
@@ -1298,16 +1298,16 @@ deck now sets (design failure 20).
 9 Simulation time
 =================
 
-The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-2, summed over
+The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-3, summed over
 its runs, is given in the following table. Each run's time is taken from
 the start and end times of its files, and for the model bench, which runs two
 simulations at once, from those of each simulation. A run that shared a core
-with another is counted at its wall time, so the table's total of 346.9
-minutes is above the 301 CPU-minutes (298 user, 3.5 system) that ``.ci/run``
-measured for the whole of CI-2 and prints at its end. CI-2 took 44 minutes
-18 seconds of wall time on 8 cores, of which the specification rows took
-38.7 minutes and the five planted faults, which sign-off runs after them,
-5.4 minutes. The two configurations run side by side, and
+with another is counted at its wall time, so the table's total of 324.2
+minutes is above the 299 CPU-minutes (296 user, 3.3 system) that ``.ci/run``
+measured for the whole of CI-3 and prints at its end. CI-3 took 41 minutes
+24 seconds of wall time on 8 cores, of which the specification rows took
+36.0 minutes and the five planted faults, which sign-off runs after them,
+5.3 minutes. The two configurations run side by side, and
 ``signoff/array.toml`` (DRC, LVS, extraction, its bitline row and its fault)
 finished within the first minutes.
 
@@ -1320,40 +1320,40 @@ finished within the first minutes.
      - Longest run (min)
    * - rw
      - 6
-     - 113.1
-     - 23.6
-   * - retention
-     - 5
-     - 60.2
-     - 12.6
+     - 101.3
+     - 20.6
    * - model
      - 5
-     - 54.4
-     - 12.4
+     - 54.3
+     - 12.3
+   * - retention
+     - 5
+     - 50.1
+     - 10.8
    * - icrit
      - 505
-     - 50.6
-     - 0.14
+     - 48.4
+     - 0.16
    * - column
      - 20
-     - 10.9
-     - 0.63
+     - 11.1
+     - 0.66
    * - sense
      - 150
-     - 9.0
-     - 0.08
+     - 9.3
+     - 0.09
    * - wake
      - 1
-     - 7.6
-     - 7.6
+     - 8.2
+     - 8.2
    * - power
      - 1
      - 7.3
      - 7.3
    * - sleep
      - 5
-     - 6.7
-     - 1.6
+     - 6.9
+     - 1.8
    * - sleep_clock
      - 1
      - 3.0
@@ -1362,42 +1362,47 @@ finished within the first minutes.
      - 1
      - 1.3
      - 1.3
+   * - icrit_clamp
+     - 5
+     - 1.1
+     - 0.28
    * - tcrit
      - 1
-     - 0.6
-     - 0.6
+     - 0.7
+     - 0.7
    * - seq_bench, seq_reset
      - 2
      - under 0.1
      - under 0.1
    * - planted faults
      - 5
-     - 22.2
-     - 8.0
+     - 21.2
+     - 7.8
    * - Total
      -
-     - 346.9
+     - 324.2
      -
 
 Against CI-1 (commit 72065e3, 52 minutes 21 seconds, 370 CPU-minutes), rw
-fell from 155.5 to 113.1 minutes. It now clocks its checkerboard at 100 MHz,
-and its run at ss and 105 C reads only the two end words (4.0 minutes in
-place of 26.5). The wake bench runs at ss alone (7.6 against 30.3 minutes),
-while the retention bench, now at 100 MHz, carries the wake rows of every
-corner for about the same time as before (60.2 against 62.0 minutes). icrit
-pays about 0.4 s of CPU a run for importing scipy's spline (50.6 against 47.5
-minutes). Each macro transient still costs at least one time step every
-100 ps of clocked time, because the decks keep their step limit (design
-failure 20). The planted faults take 22.2 minutes, two of them on the model
-bench at tt. CI-2 is over the 150 CPU-minutes of the TyrSleepRam
-architecture, Section 5.7, and the specification's 30-minute aim, which stands
-in ``signoff/pending`` as ``ci_time``.
+fell from 155.5 to 101.3 minutes. It now clocks its checkerboard at 100 MHz,
+and its run at ss and 105 C reads only the two end words (3.8 minutes in
+place of 26.5). The wake bench runs at ss alone (8.2 against 30.3 minutes),
+and the retention bench, now at 100 MHz, carries the wake rows of every
+corner in less time than before (50.1 against 62.0 minutes). icrit pays
+about 0.4 s of CPU a run for importing scipy's spline, and the on-clamp
+figure adds five runs of the sleeping array (1.1 minutes). Each macro
+transient still costs at least one time step every 100 ps of clocked time,
+because the decks keep their step limit (design failure 20). The planted
+faults take 21.2 minutes, two of them on the model bench at tt. CI-3 is over
+the 150 CPU-minutes of the TyrSleepRam architecture, Section 5.7, and the
+specification's 30-minute aim, which stands in ``signoff/pending`` as
+``ci_time``.
 
 10 Unmet and open items
 =======================
 
-Every binding row of the specification is met in CI-2. The items that are not
-met or not run are listed in the following table. Each item of
+Every binding row of the specification is met in CI-3. The items that are not
+met, not built or not run are listed in the following table. Each item of
 ``signoff/pending`` stands there with its reason.
 
 .. list-table::
@@ -1405,12 +1410,16 @@ met or not run are listed in the following table. Each item of
 
    * - Item
      - State
+   * - ``critical_current_on_clamp``, at least 50 nA with VDDA on its clamp
+     - missed at ss, 8.37 nA on the nominal cell (CI-3), after three recorded
+       attempts (design failure 22); the worst mismatch sample on its clamp
+       is not measured yet
    * - Stretch row on the sleep current, at most 0.5 uA at ff
-     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-2)
+     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-3)
    * - Stretch row on the critical time, above 1 ns at tt
-     - missed, 0.869 ns at tt on the drawn cell (CI-2)
+     - missed, 0.869 ns at tt on the drawn cell (CI-3)
    * - CI time
-     - 301 CPU-minutes and 44 minutes 18 seconds in CI-2, against 150
+     - 299 CPU-minutes and 41 minutes 24 seconds in CI-3, against 150
        CPU-minutes and 30 minutes, after three recorded attempts (design
        failure 21)
    * - Step limit of the clocked decks

@@ -353,7 +353,9 @@ every corner moved onto the retention bench's wake run, and clocks that run at
 100 MHz. CI took 301 CPU-minutes and 44 minutes 18 seconds, with every
 figure of the second attempt's rows kept but the hot access (4.156 ns on the
 end words, 4.056 ns on the whole checkerboard at 50 MHz) and the wake time
-(83.36 ns with the 50 ps step, 83.43 ns with 100 ps).
+(83.36 ns with the 50 ps step, 83.43 ns with 100 ps). The run on commit
+b1d1520, which adds the on-clamp critical current, took 299 CPU-minutes and
+41 minutes 24 seconds with the same figures.
 
 Two causes keep it over. A macro transient costs at least one time step every
 100 ps of clocked time, because the step limit stays (failure 20). The locked
@@ -433,7 +435,7 @@ gives it DC strength therefore lifts the hot rail towards VDD. The 8/1 clamp
 meets 50 nA at ss but leaves fs 3 mV short of the 0.3 V retention drop, and
 the stronger bleed would bring the macro's sleep current at ff to about
 1.48 uA, against its 1.5 uA limit. That figure is an estimate, the rail
-current plus the 0.39 uA that the rest of the macro draws at ff in CI-2; the
+current plus the 0.39 uA that the rest of the macro draws at ff in the CI run on commit b16bf4e; the
 sleep bench was not run on the trials. None was taken into the circuit.
 
 A second attempt tried the cell instead: the pull-up shortened from 0.50 to
@@ -449,7 +451,7 @@ A third attempt sat between the trials of the first: clamp diodes of 7/1 um
 and a bleed of 0.15/7 um. It gave 53.0 nA on the clamp at ss (rail 0.543 V,
 sagging to 0.498 V at the peak), 151 nA on the held rail at ss, a retention
 drop of 0.320 V at fs and 913 nA of rail current at ff, which with the rest
-of the macro's 0.39 uA in CI-2 would be about 1.30 uA of sleep current
+of the macro's 0.39 uA in that CI run would be about 1.30 uA of sleep current
 against the 1.5 uA limit. Every margin is under 7% on the nominal cell, the
 mismatch samples on the clamp were not run, and the sleep current would move
 further from the 0.5 uA stretch row, so it was not taken into the circuit

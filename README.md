@@ -41,8 +41,10 @@ the clocked macro decks keep as a workaround for ngspice.
 ## Results
 
 All figures below come from one CI run, `.ci/run` on a clean clone of commit
-b16bf4e with an empty HOME, which took 44 minutes 18 seconds and 301
-CPU-minutes on 8 cores and ended SIGNOFF PASS on both configurations. The
+b1d1520 with an empty HOME, which took 41 minutes 24 seconds and 299
+CPU-minutes on 8 cores. `signoff/array.toml` ended SIGNOFF PASS and
+`signoff/tyrsleepram.toml` SIGNOFF OPEN, whose one failed row, the critical
+current with the rail left on its clamp at ss, stands in `signoff/pending`. The
 macro benches (rw, retention, sleep, sleep_clock, wake, power and the macro
 runs of model) simulate the extracted array inside the schematic periphery,
 with the sequencer's gates on VDDC. rw and the retention bench clock the
@@ -73,7 +75,7 @@ corner is given where a row runs at several.
 | critical_time_stretch | 1 ns (goal) | 0.869 ns, missed | tt | `tcrit --corner tt` |
 | sleep_current_stretch | 0.5 uA (goal) | 0.8528 uA, missed | ff | `sleep --corner ff` |
 | retention_drop | 0.3 V | 0.3960 V | tt | `icrit --corner C --samples 0` |
-| critical_current_on_clamp (VDDA on its clamp, nominal cell) | 50 nA | 8.37 nA, missed (CI-3) | ss | `icrit_clamp --corner C --at vdd=1.08` |
+| critical_current_on_clamp (VDDA on its clamp, nominal cell) | 50 nA | 8.37 nA, missed | ss | `icrit_clamp --corner C --at vdd=1.08` |
 | rail_drop_retention | 0.3 V | 0.3951 V | tt | `retention --corner C` |
 | rail_drop_wake | 0.3 V | 0.4129 V | ss | `wake --corner ss` |
 | model_rail_drop | 0.3 V | 0.396 V | tt | `model --corner tt` |
