@@ -166,7 +166,7 @@ def cell_node(cell, side, extracted=False):
     return f"xarray.{cell}{'_' if extracted else '.'}{side}"
 
 
-def array_deck(settings, title, extracted=False, vectors=None, clamp_sweep=False):
+def array_deck(settings, title, extracted=False, vectors=None, clamp_sweep=False, elements=(), analysis=()):
     """Sleeping array on the clamp, its operating point and what later decks take over.
 
     The op finds the rail where clamp and header current meet the leakage of
@@ -176,6 +176,7 @@ def array_deck(settings, title, extracted=False, vectors=None, clamp_sweep=False
     the flat extraction in the sign-off netlist, whose cell nodes carry the
     cell's name (xr0c0_q). With `clamp_sweep`, the probe's high node is
     then pulled down from where it sits, with the rail left on its clamp.
+    `elements` are added to the circuit and `analysis` runs after the op.
     """
     _, cells = array_ports()
     if extracted:
@@ -227,6 +228,7 @@ def array_deck(settings, title, extracted=False, vectors=None, clamp_sweep=False
         lines.append(f".nodeset v({cell_node(cell, 'q', extracted)})={high:.3f} "
                      f"v({cell_node(cell, 'qb', extracted)})={low:.3f}")
     probe_q = cell_node(PROBE_CELL, 'q', extracted)
+    lines += list(elements)
     if clamp_sweep:
         # open until the operating point has been found, then a 1 ohm force
         lines += [
@@ -259,7 +261,7 @@ def array_deck(settings, title, extracted=False, vectors=None, clamp_sweep=False
             f"dc vforce 0 $&bottom {-CLAMP_STEP:g}",
             f"wrdata clamp_sweep.txt v({probe_q}) i(vforce) v(vdda)",
         ]
-    lines += [".endc", ".end", ""]
+    lines += list(analysis) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -21,9 +21,12 @@ from dsm.spice import Session, SimulationError, conditions, printed, run  # noqa
 
 VICTIM            = (8, 8)
 CELL              = "drawn_cell"
-SEPARATRIX_POINTS = 11
-BISECTIONS        = 14
+SEPARATRIX_POINTS = 12
+BISECTIONS        = 15
 SETTLE_STEPS      = 2000
+# The pulse kicks the low node below VSS, and on a rail that sags a cold
+# cell crosses the separatrix there, so the trace starts below VSS too.
+BELOW_VSS         = 0.15
 
 # Windows grow fourfold. A start near the saddle lingers there, and a cold
 # cell whose low node the pulse kicked below VSS recovers slowly.
@@ -217,10 +220,32 @@ def pulse_trajectory(settings, cell, held, rail, current, start_high, window):
     return time, table[:, 0], table[:, 1]
 
 
-def critical_time(settings, cell, held, rail, current, start_high, cubic, span):
+def clamp_fed_trajectory(settings, vectors, current, window):
+    """The drawn cell inside the whole sleeping array under a step of `current` into its Q.
+
+    VDDA stays on its clamp and the off HDRA, so the charge that the pull-up
+    draws after the pulse comes from the rail's capacitance and sags it.
+    """
+    node_q, node_qb = (icrit.cell_node(f"xr{VICTIM[0]}c{VICTIM[1]}", side, extracted=True)
+                       for side in ("q", "qb"))
+    elements = ["", "* pulse into the drawn cell",
+                f"iinject 0 {node_q} pulse(0 {current:.6e} 0 10p 10p 1 2)"]
+    analysis = [f"tran {window / 10000:.4g} {window:.4g} 0 {window / 2000:.4g}",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                f"wrdata trajectory.txt v({node_q}) v({node_qb}) v(vdda)"]
+    deck = icrit.array_deck(settings, f"tcrit pulse on the clamp, {settings['corner']}", extracted=True,
+                            vectors=vectors, elements=elements, analysis=analysis)
+    folder = settings["folder"] / "pulse_clamp"
+    run(folder, "pulse", deck)
+    time, table = read_sweep(folder / "trajectory.txt", 3, min_points=50)
+    return time, table[:, 0], table[:, 1], table[:, 2]
+
+
+def critical_time(trajectory, cubic, span):
     """Crossing time under the pulse, in the first window long enough to show it."""
     for window in PULSE_WINDOWS:
-        time, node_q, node_qb = pulse_trajectory(settings, cell, held, rail, current, start_high, window)
+        time, node_q, node_qb = trajectory(window)[:3]
         try:
             return crossing_time(time, node_q, node_qb, cubic, span=span)
         except NoCrossing:
@@ -256,16 +281,25 @@ def main():
         raise SimulationError("the cell has no second stable state on this rail")
 
     settling = Settling(settings, cell, held, rail)
-    q_points = np.linspace(0.01, 0.99, SEPARATRIX_POINTS) * rail
-    q, qb = trace_separatrix(settling, q_points, 0.0, rail, BISECTIONS)
+    q_points = np.linspace(-BELOW_VSS, 0.99, SEPARATRIX_POINTS) * rail
+    q, qb = trace_separatrix(settling, q_points, -BELOW_VSS * rail, rail, BISECTIONS)
     cubic = fit_cubic(q, qb)
 
     # the smaller peak sets the direction and the starting state
     extract = -margin.low.current <= margin.high.current
     current = -2.0 * margin.critical if extract else 2.0 * margin.critical
-    crossed = critical_time(settings, cell, held, rail, current, extract, cubic, (q[0], q[-1]))
+    span = (q[0], q[-1])
+    held_time = critical_time(
+        lambda window: pulse_trajectory(settings, cell, held, rail, current, extract, window), cubic, span)
 
-    print(f"tcrit_ns = {crossed * 1e9:.6g}")
+    # the same pulse with the rail on its clamp, where the cell stores the state it starts from
+    if icrit.holds_q_high(f"xr{VICTIM[0]}c{VICTIM[1]}") != extract:
+        raise SimulationError(f"the drawn cell xr{VICTIM[0]}c{VICTIM[1]} stores the other state in the array")
+    clamp_time = critical_time(
+        lambda window: clamp_fed_trajectory(settings, wanted, current, window), cubic, span)
+
+    print(f"tcrit_ns = {clamp_time * 1e9:.6g}")
+    print(f"tcrit_held_ns = {held_time * 1e9:.6g}")
     print(f"icrit_na = {margin.critical * 1e9:.6g}")
     print(f"rail_v = {rail:.6g}")
     print(f"# drawn cell xr{VICTIM[0]}c{VICTIM[1]}, separatrix cubic "

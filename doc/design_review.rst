@@ -469,12 +469,13 @@ listed below with the run that covers each.
        the slow creep after the pulse (45 ns held against 25.9 ns on the
        clamp-fed rail).
      - medium
-     - Design failure 18 is corrected with the clamp-fed figure. The pulse
-       on the clamp-fed rail at every corner goes with the work on the
-       retention margin, which rebuilds the tcrit bench.
-     - Not covered in CI-3; ``tcrit_clamp_rail`` stands in
-       ``signoff/pending``. At tt the two rails agree (0.861 and 0.864 ns),
-       so ``critical_time_stretch`` stands.
+     - The pulse runs in the whole sleeping extracted array with VDDA on its
+       clamp and HDRA, while the cut-out cell keeps the separatrix trace,
+       which now starts below VSS (design failure 23). The held-rail figure
+       is printed beside it, and design failure 18 is corrected.
+     - Stretch row ``critical_time_clamp`` at every corner, and
+       ``critical_time_stretch`` at tt, from the clamp-fed run (datasheet,
+       Section 4.5).
    * - 31
      - The step collapse is ngspice's own: a step diverged across a
        resolving latch is retried from its NaN solution, which the OSDI PSP

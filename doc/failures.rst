@@ -291,8 +291,8 @@ creeps for about 40 ns while the pull-up draws about 70 fC from that source.
 The same pulse into an inner cell of the whole extracted array gave 25.9 ns
 with VDDA on its clamp and HDRA, against 44.7 ns with VDDA held, so the
 figure at ss overstates the margin 1.7 times. At tt the two agree (0.861 and
-0.864 ns). The critical time is to be taken on the clamp-fed rail at every
-corner with the work on the retention margin.
+0.864 ns). The critical time is now taken on the clamp-fed rail at every
+corner (failure 23).
 
 19 An address setup test passed without testing the address
 ===========================================================
@@ -459,3 +459,16 @@ either. The three attempts show that the two-diode clamp cannot give the
 cold rail DC strength without lifting the hot rail towards VDD, because the
 leakage that it balances spans four decades over the corners. The row stays
 pending with the committed design's 8.37 nA at ss.
+
+23 A clamp-fed pulse crossed the separatrix below VSS
+=====================================================
+
+When the critical time's pulse was moved into the whole sleeping array, with
+VDDA on its clamp and HDRA, the run at ss stopped with "crossing at V(Q) =
+-0.03613 lies outside the traced separatrix". The pulse drives QB about
+0.11 V below VSS, and as the rail sags from 0.667 to 0.62 V the cell flips
+late, with Q already below VSS, where the separatrix had not been traced
+(0.01 to 0.99 of the rail). The trace now starts at 0.15 of the rail below
+VSS, in 12 points and 15 bisections, and the crossing at ss is 26.04 ns on
+the clamp against 44.98 ns with the rail held. At tt the two are 0.866 and
+0.869 ns.
