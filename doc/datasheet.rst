@@ -210,19 +210,19 @@ edge. ISO rises one edge before the headers turn off and falls N_WAKE edges
 after they turn on, so no wordline can rise while VDDA or VDDP is low. A SLEEP
 request withdrawn in DRAIN or ISOLATE turns back without turning a header off,
 and a header is never off while ISO is 0. N_WAKE is sized from the slowest
-recovery of VDDA and VDDP over the corners. In CI-3 the slowest is VDDP at
+recovery of VDDA and VDDP over the corners. In CI-4 the slowest is VDDP at
 ss, with a time constant of 3.387 ns in the model bench's block
 simulation (VDDA is slowest at fs, with 2.85 ns), so it is within 5% of
 VDD about 10 ns after HDRP turns on. N_WAKE = 2 leaves the second cycle for a
 full precharge of the bitlines, and VDDA stands at 100.1% of VDD where
-READY rises at ss (row ``wake_rail_ready``, CI-3).
+READY rises at ss (row ``wake_rail_ready``, CI-4).
 
 SLEEP comes from a register of the chip on CLK, so it changes a clock to
 output after a rising edge and is sampled one period later. From that change
 the wake takes N_WAKE + 2 periods, less the clock to output, plus the read
 access: one period to the sampling edge, N_WAKE periods in WAKE and one more
 to the first accepted edge. With T the CLK period, the wake time at ss is
-4T - 0.3 ns + 3.66 ns in CI-3, which is 83.36 ns at
+4T - 0.3 ns + 3.66 ns in CI-4, which is 83.36 ns at
 50 MHz. It meets the specification's 100 ns for T up to 24.16 ns, so the
 lowest CLK frequency for the wake limit is 41.4 MHz. A slower clock leaves
 the rails more time, so only the counted periods grow.
@@ -243,10 +243,10 @@ the registers lose their state and the output latches are cleared.
 4.1 Run and netlists
 --------------------
 
-Every figure in this section and the following ones comes from CI-3 unless it
-names another run. CI-3 is ``.ci/run`` on a clean clone of commit b1d1520
+Every figure in this section and the following ones comes from CI-4 unless it
+names another run. CI-4 is ``.ci/run`` on a clean clone of commit ac9576b
 with an empty HOME and a copy of the shared folder beside it, on 8 cores. It
-took 41 minutes 24 seconds of wall time and 299 CPU-minutes. The array's
+took 44 minutes 33 seconds of wall time and 325 CPU-minutes. The array's
 configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with the one
 failed row, ``critical_current_on_clamp`` at ss, in ``signoff/pending``. The netlist behind each bench is given in
 the following table.
@@ -289,7 +289,7 @@ corner.
 
    * - Row
      - Limit
-     - CI-3
+     - CI-4
      - Worst at
      - Netlist
    * - ``checkerboard``, wrong bits of a checkerboard and its inverse
@@ -367,7 +367,7 @@ the extracted array.
 
    * - Row
      - Limit
-     - CI-3
+     - CI-4
      - Worst at
    * - ``function_tt``, ``function``, wrong bits after sleep and wake
      - 0
@@ -478,7 +478,7 @@ and the bitline periphery.
 
 The sleep bench's rail (row ``sleep_rail``) is shown over the corners in the
 following figure, made by ``python3 doc/plot_datasheet.py RUN --only vret``
-from the ``spec/values.csv`` of CI-3.
+from the ``spec/values.csv`` of CI-4.
 
 .. image:: vret_corners.png
    :alt: retention rail in sleep at the five corners
@@ -547,7 +547,7 @@ at least 50 nA on every sample.
 
 The smallest sample, 628 nA (ss, sample 68), is 12.6 times the limit. The
 samples are shown in the following figure, made by ``python3
-doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-3.
+doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-4.
 
 .. image:: icrit_distribution.png
    :alt: critical current of 100 mismatch samples at each corner with the 50 nA limit
@@ -559,7 +559,7 @@ rail down through its pull-up. The bench ``icrit_clamp`` pulls the nominal
 cell's high node down in the whole sleeping array, with VDDA left on its
 clamp, header and array, and takes the largest current before the cell flips
 (``dsm.branch_peak``, a spline through a 5 mV sweep and Newton iteration on
-its slope). The figures at 1.08 V from CI-3 are given in the following table.
+its slope). The figures at 1.08 V from CI-4 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -608,15 +608,55 @@ same cell and rail.
    :alt: N-curves of the nominal cell on the retention rail at the five corners
 
 The critical time is the time for a pulse of twice the critical current to
-carry the cell across its separatrix. It is taken on the drawn cell: one inner
-cell cut out of the extracted array with its wiring capacitance, its
-neighbours held at their sleeping voltages. It is 0.869 ns at tt on the
-0.805 V rail of 1.2 V (row ``critical_time_stretch``, CI-3), against
-0.560 ns for the schematic cell, and misses the 1 ns stretch goal. The pulse
-run once inside the whole extracted array crossed at 0.8684 ns against
-0.8686 ns for the cut-out cell (a run at tt outside CI). The critical time
-has no mismatch distribution, because the separatrix is traced on nominal
-devices.
+carry the cell across its separatrix. The separatrix is traced on the drawn
+cell, one inner cell cut out of the extracted array with its wiring
+capacitance and its neighbours held at their sleeping voltages, from 0.15 of
+the rail below VSS to 0.99 of it. The pulse then runs into the same cell
+inside the whole sleeping extracted array, with VDDA on its clamp and HDRA,
+so that the charge which the pull-up draws after the pulse comes from the
+rail. The figures of both runs are given in the following table from CI-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail (V)
+     - Critical current, drawn cell (nA)
+     - Critical time, rail on its clamp (ns)
+     - Critical time, rail held (ns)
+   * - tt, 1.20 V, 27 C
+     - 0.8049
+     - 2822
+     - 0.866
+     - 0.869
+   * - ss, 1.08 V, -40 C
+     - 0.6671
+     - 832
+     - 26.04
+     - 44.98
+   * - ff, 1.32 V, 105 C
+     - 0.7789
+     - 3045
+     - 0.666
+     - 0.668
+   * - sf, 1.08 V, -40 C
+     - 0.6539
+     - 1674
+     - 2.464
+     - 2.510
+   * - fs, 1.08 V, 105 C
+     - 0.6370
+     - 918
+     - 1.983
+     - 1.992
+
+At tt the critical time is 0.866 ns on the clamp (row
+``critical_time_stretch``, and ``critical_time_clamp`` at every corner),
+against 0.560 ns for the schematic cell, and misses the 1 ns stretch goal.
+At the cold corners the held rail overstates it, most at ss, where the
+held source feeds the slow creep of Q after the pulse (design failures 18
+and 23). The critical time has no mismatch distribution, because the
+separatrix is traced on nominal devices.
 
 4.6 Planted faults
 ------------------
@@ -624,7 +664,7 @@ devices.
 Each planted fault is a deliberate test patch in ``tests/faults/``, which
 ``signoff run`` applies to a copy of the project. The faults are listed in the
 following table with the row that caught each, the figure under the fault and
-the run time, from CI-3.
+the run time, from CI-4.
 
 .. list-table::
    :header-rows: 1
@@ -636,24 +676,24 @@ the run time, from CI-3.
    * - One clamp diode shorted (``clamp_diode_shorted.patch``)
      - ``retention_drop``
      - 0.215 V at tt, all five corners under 0.3 V
-     - 30 s
+     - 35 s
    * - The same patch on the model bench (``clamp_diode_shorted_model``)
      - ``model_rail_drop``
      - 0.215 V at tt, model V_RET 0.985 V against 0.804 V
-     - 231 s
+     - 252 s
    * - The model's read three times slower (``model_access_slow.patch``)
      - ``wake_uncounted_agreement_tt``
      - 191.8% at tt
-     - 255 s
+     - 278 s
    * - HDRA at a tenth of its width (``header_array_narrow.patch``)
      - ``wake_rail_recovery``
      - 88.9% at ss
-     - 314 s
+     - 346 s
    * - One bitline contact left out of the cell
        (``array_bitline_contact.patch``)
      - LVS of ``signoff/array.toml``
      - LVS mismatch
-     - 5 s
+     - 4 s
    * - ISO released one edge before the wake count ends
        (``seq_iso_early.patch``)
      - ``sequencer_bench``
@@ -810,7 +850,7 @@ compared with. They are listed in the following table.
      - the macro awake with a write and a read that toggles all 16 Q bits;
        I_IDLE before the first edge, with CLK stopped
 
-The parameters from CI-3 are listed in the following table. Times are in ns
+The parameters from CI-4 are listed in the following table. Times are in ns
 (TAU_SLEEP_A in us), currents in uA.
 
 .. list-table::
@@ -887,7 +927,7 @@ V_HOLD comes from 100 draws in one deck with one seed, not from the 100 seeds
 of the ``critical_current`` row, so it is the same kind of figure but not the
 same samples. The parameter sets are written to the generated file
 ``rtl/tyrsleepram_corners.svh`` by ``rtl/gen_corners.py`` from the run folders
-of CI-3, so that a chip simulation picks a corner without ngspice, for example
+of CI-4, so that a chip simulation picks a corner without ngspice, for example
 ``tyrsleepram_model #(`TYRSLEEPRAM_SS) ram (...)``.
 
 The model is compared with a transistor wake on the wake bench's timing,
@@ -939,7 +979,7 @@ counted, beside the specification's ``model_wake_agreement`` (at most 20%).
      - 0.093
 
 The model's own rail is held to a drop of at least 0.3 V below VDD at tt by
-the row ``model_rail_drop``, 0.396 V V in CI-3, which the shorted-clamp
+the row ``model_rail_drop``, 0.396 V V in CI-4, which the shorted-clamp
 fault must fail. The planted slow-access fault (``model_access_slow.patch``,
 the model's read three times slower) is aimed at the copy of
 ``wake_uncounted_agreement`` at tt (Section 4.6).
@@ -977,14 +1017,14 @@ given in the following table.
    * - Placed cells with fill
      - 956 um2 (74%)
 
-The rows of the sequencer from CI-3 are given in the following table.
+The rows of the sequencer from CI-4 are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - CI-3
+     - CI-4
    * - ``sequencer_bench``, failed checks of the self-checking bench around
        the model
      - 0
@@ -1049,7 +1089,7 @@ The layout is shown in the following figure, made by
 
 The array passes the kit's DRC deck with no error and matches
 ``spice/array.sp`` in LVS (1944 devices and 50 ports), both in ``signoff run
-signoff/array.toml`` of CI-3. Two of the kit's rules are also measured by the
+signoff/array.toml`` of CI-4. Two of the kit's rules are also measured by the
 project's own script ``layout/rules.py`` (``make rules``). The margins are
 given in the following table.
 
@@ -1070,7 +1110,7 @@ given in the following table.
 The worst N+ point lies 1.26 um from a tie, because every cell carries one.
 The tightest wide-line space is on Metal1 at the array's edge. The extracted
 bitline, one column with its 16 access devices, is 7.50 fF at ss (row
-``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-3), a third of
+``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-4), a third of
 what the read-access budget allows.
 
 7.2 Area
@@ -1093,7 +1133,7 @@ table, each marked drawn or estimated.
    * - Array with its dummy ring and edge rails (``array.area_um2``)
      - 2120.4
      - 8.28
-     - drawn, ``signoff/array.toml`` in CI-3
+     - drawn, ``signoff/array.toml`` in CI-4
    * - Periphery, headers and clamp, cell area before routing
      - 3448
      - 13.5
@@ -1298,16 +1338,16 @@ deck now sets (design failure 20).
 9 Simulation time
 =================
 
-The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-3, summed over
+The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-4, summed over
 its runs, is given in the following table. Each run's time is taken from
 the start and end times of its files, and for the model bench, which runs two
 simulations at once, from those of each simulation. A run that shared a core
-with another is counted at its wall time, so the table's total of 324.2
-minutes is above the 299 CPU-minutes (296 user, 3.3 system) that ``.ci/run``
-measured for the whole of CI-3 and prints at its end. CI-3 took 41 minutes
-24 seconds of wall time on 8 cores, of which the specification rows took
-36.0 minutes and the five planted faults, which sign-off runs after them,
-5.3 minutes. The two configurations run side by side, and
+with another is counted at its wall time, so the table's total of 350.8
+minutes is above the 325 CPU-minutes (321 user, 3.8 system) that ``.ci/run``
+measured for the whole of CI-4 and prints at its end. CI-4 took 44 minutes
+33 seconds of wall time on 8 cores, of which the specification rows took
+38.6 minutes and the five planted faults, which sign-off runs after them,
+5.8 minutes. The two configurations run side by side, and
 ``signoff/array.toml`` (DRC, LVS, extraction, its bitline row and its fault)
 finished within the first minutes.
 
@@ -1320,88 +1360,91 @@ finished within the first minutes.
      - Longest run (min)
    * - rw
      - 6
-     - 101.3
-     - 20.6
+     - 104.6
+     - 22.3
    * - model
      - 5
-     - 54.3
-     - 12.3
-   * - retention
-     - 5
-     - 50.1
-     - 10.8
+     - 56.5
+     - 13.1
    * - icrit
      - 505
-     - 48.4
+     - 52.9
      - 0.16
+   * - retention
+     - 5
+     - 49.2
+     - 10.5
+   * - tcrit
+     - 5
+     - 12.8
+     - 4.4
    * - column
      - 20
-     - 11.1
-     - 0.66
+     - 12.4
+     - 0.71
    * - sense
      - 150
-     - 9.3
-     - 0.09
+     - 10.1
+     - 0.10
    * - wake
      - 1
-     - 8.2
-     - 8.2
+     - 8.0
+     - 8.0
    * - power
      - 1
-     - 7.3
-     - 7.3
+     - 7.7
+     - 7.7
    * - sleep
      - 5
-     - 6.9
+     - 7.1
      - 1.8
    * - sleep_clock
      - 1
-     - 3.0
-     - 3.0
+     - 3.4
+     - 3.4
    * - seq_flow
      - 1
-     - 1.3
-     - 1.3
+     - 1.4
+     - 1.4
    * - icrit_clamp
      - 5
-     - 1.1
-     - 0.28
-   * - tcrit
-     - 1
-     - 0.7
-     - 0.7
+     - 1.3
+     - 0.32
    * - seq_bench, seq_reset
      - 2
      - under 0.1
      - under 0.1
    * - planted faults
      - 5
-     - 21.2
-     - 7.8
+     - 23.4
+     - 8.5
    * - Total
      -
-     - 324.2
+     - 350.8
      -
 
 Against CI-1 (commit 72065e3, 52 minutes 21 seconds, 370 CPU-minutes), rw
-fell from 155.5 to 101.3 minutes. It now clocks its checkerboard at 100 MHz,
+fell from 155.5 to 104.6 minutes. It now clocks its checkerboard at 100 MHz,
 and its run at ss and 105 C reads only the two end words (3.8 minutes in
-place of 26.5). The wake bench runs at ss alone (8.2 against 30.3 minutes),
+place of 26.5). The wake bench runs at ss alone (8.0 against 30.3 minutes),
 and the retention bench, now at 100 MHz, carries the wake rows of every
-corner in less time than before (50.1 against 62.0 minutes). icrit pays
-about 0.4 s of CPU a run for importing scipy's spline, and the on-clamp
-figure adds five runs of the sleeping array (1.1 minutes). Each macro
-transient still costs at least one time step every 100 ps of clocked time,
-because the decks keep their step limit (design failure 20). The planted
-faults take 21.2 minutes, two of them on the model bench at tt. CI-3 is over
-the 150 CPU-minutes of the TyrSleepRam architecture, Section 5.7, and the
-specification's 30-minute aim, which stands in ``signoff/pending`` as
-``ci_time``.
+corner in less time than before (49.2 against 62.0 minutes). The critical
+time now runs at every corner with its pulse in the whole sleeping array
+(12.8 against 0.7 minutes), the on-clamp critical current adds five runs of
+the sleeping array (1.3 minutes), and icrit pays about 0.4 s of CPU a run for
+importing scipy's spline. Each macro transient still costs at least one time
+step every 100 ps of clocked time, because the decks keep their step limit
+(design failure 20). The planted faults take 23.4 minutes, two of them on the
+model bench at tt. The CPU time varies by about 10% from run to run on this
+machine: the run before CI-4, on commit b1d1520 without the critical time at
+every corner, took 299 CPU-minutes. CI-4 is over the 150 CPU-minutes of the
+TyrSleepRam architecture, Section 5.7, and the specification's 30-minute
+aim, which stands in ``signoff/pending`` as ``ci_time``.
 
 10 Unmet and open items
 =======================
 
-Every binding row of the specification is met in CI-3. The items that are not
+Every binding row of the specification is met in CI-4. The items that are not
 met, not built or not run are listed in the following table. Each item of
 ``signoff/pending`` stands there with its reason.
 
@@ -1411,15 +1454,16 @@ met, not built or not run are listed in the following table. Each item of
    * - Item
      - State
    * - ``critical_current_on_clamp``, at least 50 nA with VDDA on its clamp
-     - missed at ss, 8.37 nA on the nominal cell (CI-3), after three recorded
+     - missed at ss, 8.37 nA on the nominal cell (CI-4), after three recorded
        attempts (design failure 22); the worst mismatch sample on its clamp
        is not measured yet
    * - Stretch row on the sleep current, at most 0.5 uA at ff
-     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-3)
+     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-4)
    * - Stretch row on the critical time, above 1 ns at tt
-     - missed, 0.869 ns at tt on the drawn cell (CI-3)
+     - missed, 0.866 ns at tt on the drawn cell with the rail on its clamp
+       (CI-4)
    * - CI time
-     - 299 CPU-minutes and 41 minutes 24 seconds in CI-3, against 150
+     - 325 CPU-minutes and 44 minutes 33 seconds in CI-4, against 150
        CPU-minutes and 30 minutes, after three recorded attempts (design
        failure 21)
    * - Step limit of the clocked decks

@@ -347,7 +347,7 @@ The macro with its drawn array, sequencer, model and datasheet was reviewed
 by reading its cells, decks, benches, model, flow and datasheet, with
 single-corner runs. Observation 23 came from the plan's review for the
 stretch rows. The findings are listed below with the run that covers each,
-and CI-3 is the CI run that the datasheet names (CI-1 the one on commit
+and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
 72065e3, before the work on the sign-off cost).
 
 .. list-table::
@@ -402,7 +402,7 @@ and CI-3 is the CI run that the datasheet names (CI-1 the one on commit
      - SLEEP is launched 0.3 ns after a rising edge in the wake, retention
        and model benches, and the datasheet gives the wake as counted
        periods plus the access, with the lowest CLK frequency.
-     - ``wake_time`` at ss in CI-3 (datasheet, Sections 3.2 and 4.3).
+     - ``wake_time`` at ss in CI-4 (datasheet, Sections 3.2 and 4.3).
    * - 27
      - Lesser points: the ISO driver was left out of the sleep current, the
        table claimed a clamp-against-array check that the sleep bench did
@@ -417,8 +417,8 @@ and CI-3 is the CI run that the datasheet names (CI-1 the one on commit
        run at ss and tt, and a timing table was bisected at ss
        (``benches/timing.py``). Tcrit is taken on an inner cell cut out of
        the extracted array. The flow's core follows the cell area at 40%
-       utilisation. The datasheet carries one run, CI-3.
-     - ``sleep_current`` in CI-3; datasheet Sections 4.5, 4.7, 4.8 and 6.
+       utilisation. The datasheet carries one run, CI-4.
+     - ``sleep_current`` in CI-4; datasheet Sections 4.5, 4.7, 4.8 and 6.
        The reset was run only with RST_N 2 ns after the edge.
    * - 28
      - Sign-off cost seven CPU-hours, and every step collapse was met by a
@@ -431,8 +431,9 @@ and CI-3 is the CI run that the datasheet names (CI-1 the one on commit
        runs at ss alone with the wake rows of every corner on the retention
        bench's 100 MHz wake run, and the retention entry, the clocked sleep
        run and the icrit sweeps are shorter.
-     - CI-3's CPU time per bench in the datasheet, Section 9: 299
-       CPU-minutes against 370 in CI-1. Not met after three recorded
+     - CI-4's CPU time per bench in the datasheet, Section 9: 325
+       CPU-minutes against 370 in CI-1 (299 in the run before it, without
+       the critical time at every corner). Not met after three recorded
        attempts (design failure 21): ``ci_time`` and ``step_limit`` stand in
        ``signoff/pending``.
 
@@ -487,7 +488,7 @@ listed below with the run that covers each.
        reltol overrides the configuration's.
      - The wake deck runs through at all seven crossings (wake 81.39 to
        83.36 ns, 83.34 ns at ss with bcs wiring; datasheet, Section 8), and
-       at ss in CI-3 (83.36 ns).
+       at ss in CI-4 (83.36 ns).
    * - 32
      - Sign-off ran the same macro transients more than once: the wake at
        every corner in the wake and model benches, a third in retention,
@@ -502,8 +503,8 @@ listed below with the run that covers each.
        rows, because the locked rows take them from three benches and
        sign-off lets no bench use another's run. The faults were not
        re-aimed.
-     - CI-3: 299 CPU-minutes, rw 101.3 (155.5 in CI-1), wake 8.2 (30.3),
-       retention 50.1 (62.0); datasheet, Section 9. ``ci_time`` stands in
+     - CI-4: 325 CPU-minutes, rw 104.6 (155.5 in CI-1), wake 8.0 (30.3),
+       retention 49.2 (62.0); datasheet, Section 9. ``ci_time`` stands in
        ``signoff/pending``.
    * - 33
      - dsm/ carried its own spline in place of scipy's, which the
@@ -514,7 +515,7 @@ listed below with the run that covers each.
        spline's slope, because scipy's bracketed root finder moved the peak
        voltages by up to 7.7e-10 relative and needed more iterations.
      - ``tests/test_dsm.py`` (thesis cell, symmetric separatrix, unequal
-       peaks in both orders, garbled output); icrit's CPU in CI-3, 48.4
+       peaks in both orders, garbled output); icrit's CPU in CI-4, 52.9
        minutes against 47.5, in the datasheet's Section 9.
 
 6 Review of the plan for the replica-timed read path

@@ -41,7 +41,7 @@ the clocked macro decks keep as a workaround for ngspice.
 ## Results
 
 All figures below come from one CI run, `.ci/run` on a clean clone of commit
-b1d1520 with an empty HOME, which took 41 minutes 24 seconds and 299
+ac9576b with an empty HOME, which took 44 minutes 33 seconds and 325
 CPU-minutes on 8 cores. `signoff/array.toml` ended SIGNOFF PASS and
 `signoff/tyrsleepram.toml` SIGNOFF OPEN, whose one failed row, the critical
 current with the rail left on its clamp at ss, stands in `signoff/pending`. The
@@ -72,7 +72,8 @@ corner is given where a row runs at several.
 | sequencer_slack_slow | 0 ns | 0.8968 ns | slow Liberty | `seq_flow` |
 | sequencer_slack_fast | 0 ns | 0.3172 ns | fast Liberty | `seq_flow` |
 | sleep_rail (no limit) | | 0.6370 to 0.8049 V | | `sleep --corner C` |
-| critical_time_stretch | 1 ns (goal) | 0.869 ns, missed | tt | `tcrit --corner tt` |
+| critical_time_stretch (rail on its clamp) | 1 ns (goal) | 0.866 ns, missed | tt | `tcrit --corner tt` |
+| critical_time_clamp (no limit) | | 0.666 to 26.04 ns | | `tcrit --corner C` |
 | sleep_current_stretch | 0.5 uA (goal) | 0.8528 uA, missed | ff | `sleep --corner ff` |
 | retention_drop | 0.3 V | 0.3960 V | tt | `icrit --corner C --samples 0` |
 | critical_current_on_clamp (VDDA on its clamp, nominal cell) | 50 nA | 8.37 nA, missed | ss | `icrit_clamp --corner C --at vdd=1.08` |
