@@ -261,12 +261,14 @@ the following table.
      - extracted array (capacitance only) inside the schematic periphery,
        headers and clamp, with the sequencer's gates, mapped by Yosys to kit
        standard cells on VDDC
-   * - icrit
+   * - icrit, icrit_clamp
      - schematic array with every column's precharge, write driver and sense
        amplifier on a VDDP held at VSS
    * - tcrit
      - one inner cell cut out of the extracted array, with its wiring
-       capacitance and its neighbours held at their sleeping voltages
+       capacitance and its neighbours held at their sleeping voltages, for
+       the separatrix and the held-rail pulse; the whole extracted array on
+       its clamp, with the same bitline periphery, for the clamp-fed pulse
    * - column, sense
      - schematic
    * - model rows
