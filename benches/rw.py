@@ -55,6 +55,10 @@ def main():
     c.write_deck(deck, text.replace("$ROOT", str(ROOT)), header, netlist)
     log = c.run("rw", folder, deck)
 
+    # the hot run's access row does not judge its bits, so a wrong read stops it here
+    if hot and c.figure("rw", log, "errors") != 0:
+        c.fail("rw", f"the hot reads returned wrong bits, so they time no access; see {deck}")
+
     print(f"# {'hot read access' if hot else 'checkerboard'}, "
           f"{'extracted' if extracted else 'schematic'} array")
     for name in names:
