@@ -142,6 +142,19 @@ crossings: all
 	exit $$status
 
 # ----------------------------------------------------------------------------
+#  Retention margin against the rail at tt, outside CI
+# ----------------------------------------------------------------------------
+
+MARGIN_SUPPLIES ?= 0.96,1.02,1.08,1.14,1.2,1.26,1.32
+
+.PHONY: margin
+
+# doc/plot_datasheet.py --only margin --sweep build/signoff/margin draws it
+margin: all
+	signoff sim signoff/tyrsleepram.toml icrit icrit_clamp tcrit --corner tt --samples 0 \
+	    --at vdd=$(MARGIN_SUPPLIES) -j 6 --out build/signoff/margin
+
+# ----------------------------------------------------------------------------
 #  Timing table at the slow corner, outside CI
 # ----------------------------------------------------------------------------
 

@@ -28,6 +28,15 @@ SWEEP_POINTS = 33
 DENSE_POINTS = 13
 CLAMP_STEP   = 5e-3
 
+# The binding run's worst sample at each corner: the number, which sign-off
+# also gives as its seed, of the smallest of the 100 samples of row
+# critical_current at 1.08 V, in the sign-off run that the datasheet names
+# (Section 4.5). A change to a block of the sleeping array moves it, so it is
+# read again from the next whole run.
+WORST_SAMPLE = {"tt": 68, "ss": 68, "ff": 68, "sf": 22, "fs": 68}
+# the libraries whose mismatch sections sign-off names for a sample
+SAMPLED_LIBRARIES = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
+
 # Each kit lv MOS subcircuit holds one device, N<subcircuit>, whose geometry,
 # threshold and mobility are drawn per instance (agauss in
 # sg13g2_moslv_mod_mismatch.lib) in the order that the netlist is expanded.
@@ -233,6 +242,11 @@ def array_deck(settings, title, extracted=False, vectors=None, clamp_sweep=False
         # open until the operating point has been found, then a 1 ohm force
         lines += [
             "",
+            "* A point near the fold can need more than the default 50 Newton steps,",
+            "* after which ngspice falls back to gmin and source stepping and then to",
+            "* a transient operating point that takes many minutes on the whole array.",
+            ".options itl2=200",
+            "",
             "* node force on the probe's high node",
             "vbase base 0 0",
             "vforce force base 0",
@@ -426,7 +440,54 @@ def measure_on_clamp(settings, name="icrit_clamp"):
     node, drawn, vdda = table[:, 1], table[:, 2], table[:, 3]
     peak = branch_peak(node, drawn)
     sag = float(np.interp(peak.voltage, node[::-1], vdda[::-1]))
-    return rail, supply, peak, sag
+    return rail, supply, peak, sag, text
+
+
+def sample_settings(settings, sample):
+    """Settings whose kit header draws one mismatch sample of the binding run.
+
+    Sign-off draws sample N from the mismatch sections of the corner's
+    libraries with N as the seed, where its nominal header names the same
+    sections without the suffix and seed 1. The array deck instantiates its
+    devices in the same order in both benches, so the draws are the same.
+    """
+    lines, swapped, seeds = [], 0, 0
+    for line in settings["header"].read_text().splitlines():
+        words = line.split()
+        if (len(words) == 3 and words[0].lower() == ".lib"
+                and Path(words[1]).stem in SAMPLED_LIBRARIES):
+            if not words[2].endswith("_mismatch"):
+                words[2] += "_mismatch"
+            swapped += 1
+            line = " ".join(words)
+        elif words and words[0].lower() in (".option", ".options"):
+            kept = [word for word in words if not word.lower().startswith("seed=")]
+            seeds += len(words) - len(kept)
+            line = " ".join(kept[:1] + [f"seed={sample}"] + kept[1:])
+        lines.append(line)
+    if swapped != len(SAMPLED_LIBRARIES) or seeds != 1:
+        raise SimulationError(f"{settings['header']}: {swapped} sampled libraries and {seeds} seeds, "
+                              f"expected {len(SAMPLED_LIBRARIES)} and 1, so no sample can be drawn from it")
+    header = settings["folder"] / f"header_sample_{sample}.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return dict(settings, header=header)
+
+
+def worst_sample(settings):
+    """Sample number of the binding run's worst sample at this corner."""
+    sample = WORST_SAMPLE.get(settings["corner"], 0)
+    if not 1 <= sample <= 100:
+        raise SimulationError(f"no worst sample of the binding run is known at corner {settings['corner']}")
+    return sample
+
+
+def drawn_thresholds(text, settings):
+    """The probe devices' threshold draws printed by an array deck, checked for a sample."""
+    names = [name for name in draw_vectors(PROBE, kit_devices(settings["netlist"])) if "[delvto]" in name]
+    draws = printed(text, names)
+    if not any(abs(value) > 1e-6 for value in draws.values()):
+        raise SimulationError("the probe's devices drew no threshold offset, so the deck ran no mismatch sample")
+    return draws
 
 
 def rail_and_margin(settings, name="icrit"):
@@ -451,12 +512,25 @@ def main():
 
     settings = conditions()
     if options.on_clamp:
-        rail, supply, peak, sag = measure_on_clamp(settings)
+        rail, supply, peak, sag, _ = measure_on_clamp(settings)
         print(f"rail_v = {rail:.6g}")
         print(f"icrit_na = {peak.current * 1e9:.6g}")
         print(f"peak_node_v = {peak.voltage:.6g}")
         print(f"peak_rail_v = {sag:.6g}")
         print(f"# supply current in sleep {supply * 1e9:.6g} nA")
+
+        # the binding run's worst sample, on its clamp and then on the held rail
+        sample = worst_sample(settings)
+        drawn = sample_settings(settings, sample)
+        rail, supply, peak, sag, text = measure_on_clamp(drawn, name="icrit_clamp_worst")
+        drawn_thresholds(text, settings)
+        held, _ = measure(drawn, name="icrit_worst_held")
+        print(f"worst_sample = {sample}")
+        print(f"worst_rail_v = {rail:.6g}")
+        print(f"icrit_worst_na = {peak.current * 1e9:.6g}")
+        print(f"worst_peak_rail_v = {sag:.6g}")
+        print(f"# the same sample on the held rail: {held.refined.critical * 1e9:.6g} nA "
+              f"at {held.rail:.6g} V, against the binding row's smallest sample")
         return
 
     margin, reference = measure(settings, reference_points=options.reference)

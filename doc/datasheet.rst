@@ -58,9 +58,9 @@ the following table, with W/L in um.
      - 0.15/0.13
      - half the pull-down width, for read stability at fs
    * - Clamp, two diodes in series
-     - 1.0/1.0 each
-     - large gate area for small threshold mismatch, body at VSS to lower the
-       rail at ff
+     - 1.0/4.0 each
+     - long L lifts the rail at -40 C and lowers it at 105 C (design failure
+       24), large gate area for small threshold mismatch, body at VSS
    * - HDRA
      - 2.0/0.2, 2 fingers
      - VDDA restored within 20 ns at ss
@@ -154,8 +154,10 @@ write driver pulls BL or BLB of every column to VSS. In a read a delay chain
 started by the wordline enable fires the sense amplifiers, which isolate their
 bitlines and latch, and the output latches update Q_CORE. The wordline falls
 with the falling CLK edge and the bitlines are precharged while CLK is low.
-The outputs are Q = Q_CORE & !ISO, taken through a NAND2 and an inverter on
-VDD, so a floating Q_CORE meets an off NMOS in series and draws no current.
+The outputs are Q = Q_CORE & !ISO, taken through a NAND2 of Q_CORE and ISO_N
+and a NOR2 of its output and ISO, on VDD. A floating Q_CORE meets an off NMOS
+in series, and in sleep every gate holds an off stack, so the isolation
+leaks a third of what a NAND2 and an inverter would (design failure 25).
 
 3.2 Sleep and wake
 ------------------

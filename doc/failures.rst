@@ -472,3 +472,118 @@ late, with Q already below VSS, where the separatrix had not been traced
 VSS, in 12 points and 15 bisections, and the crossing at ss is 26.04 ns on
 the clamp against 44.98 ns with the rail held. At tt the two are 0.866 and
 0.869 ns.
+
+24 The critical time at tt stays under 1 ns
+===========================================
+
+The critical time at tt, 1.20 V, 27 C was 0.866 ns with VDDA on its clamp
+(stretch row ``critical_time_stretch``, above 1 ns), on a rail of 0.805 V.
+At 1.08 V the same cell on its 0.711 V rail takes 1.373 ns, so the figure
+rises as the rail falls, because the critical current falls faster than the
+swing to the separatrix. Interpolated, 1 ns needs a tt rail of about 0.78 V
+at 1.20 V. The clamp sets that rail, so the three attempts resized its two
+diodes. Each was run on an uncommitted copy of the clamp netlist with the
+icrit and icrit_clamp benches at every corner and the tcrit bench at tt
+(``signoff sim`` on the code of commit ad2f591), and is listed in the
+following table with the committed clamp and the one now taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp diodes W/L (um)
+     - Rail at tt, 1.20 V (V)
+     - Critical time at tt (ns)
+     - On the clamp at ss (nA)
+     - On the clamp at sf (nA)
+     - Rail at ff, 1.08 V (V)
+   * - 1/1, committed
+     - 0.805
+     - 0.866
+     - 8.37
+     - 60.4
+     - 0.589
+   * - 0.5/2
+     - 0.773
+     - 0.990
+     - 5.83
+     - 42.4
+     - 0.494
+   * - 1/16
+     - 0.764
+     - 1.031
+     - 9.33
+     - 43.0
+     - 0.147, cell lost
+   * - 0.8/12
+     - 0.761
+     - 1.050
+     - 8.15
+     - 40.3
+     - 0.151, cell lost
+   * - 1/4, taken
+     - 0.795
+     - 0.899
+     - 10.7
+     - 62.0
+     - 0.499
+
+A narrower diode lowers the rail by about 30 mV for each halving of its
+width at every corner, so the first attempt took the sf rail down with the
+tt one and the on-clamp figure at sf fell under its 50 nA. A longer diode
+lifts the rail at -40 C and lowers it at 105 C, since the clamp's current
+at a given drop falls faster with temperature as L grows. At 16 and 12 um
+the tt rail reached 0.76 V and the critical time 1.03 to 1.05 ns, but at
+ff, 1.08 V, 105 C the clamp no longer carried the array's 0.72 uA of
+leakage, VDDA fell to 0.15 V and the probe cell lost its state in the
+operating point. Every clamp that gave 1 ns at tt therefore lost the
+on-clamp row at sf, and the long ones also the hot rail.
+
+The 1/4 um diodes were taken because they move the rail the right way at
+both ends. At ss the rail rises from 0.663 to 0.678 V and the on-clamp
+figure from 8.37 to 10.7 nA, sf keeps 62.0 nA, and at ff and fs the rail
+falls, which lowers the sleep current and widens the retention drop at fs
+from 0.443 to 0.497 V. The held-rail critical current falls at the hot
+corners (743 nA at ff, 1.08 V on the nominal cell, against a mean of 1251 nA
+over the 100 samples of CI-4), where it had
+the most margin. The larger gate area also halves the diodes' threshold
+mismatch. The critical time at tt rises to 0.899 ns in that single run,
+and the row stays in ``signoff/pending`` with its figure from the CI run.
+
+25 The sleep current at ff stays over 0.5 uA
+============================================
+
+The sleep current at ff, 1.32 V, 105 C was 0.853 uA against the 0.5 uA of
+the stretch row ``sleep_current_stretch``. Operating points of each block
+at that corner split it into the array's feed through clamp and HDRA
+(458 nA), the off HDRP with its gate buffers (173 nA), the output isolation
+(169 nA, 16 NAND2 and 16 inverters of the kit), the ISO buffer (25 nA, an
+x4) and about 28 nA of other VDD leakage, the last by difference. The three
+attempts were run on uncommitted copies of the macro netlist and of the
+periphery header, with block-level operating points and transients and the
+whole-macro sleep bench at ff.
+
+The first attempt sought to cut HDRP's leakage at the same on-resistance,
+which VDDP's droop in a write at ss sets. Two PMOS of 600/0.5 um in series
+leaked 185.6 nA, and one of 600/1 um 207.4 nA, both more than the 173 nA of
+today's 300/0.5 um. The off current is almost all channel subthreshold
+current and barely depends on the drain voltage (169 nA at 1.32 V and
+145 nA at 0.12 V), so a stack biases itself by only 24 mV and doubling the
+widths cancels the gain. The ratio of off current at ff to on current at ss
+is flat in L from 0.25 to 0.7 um, so 0.5 um is already at its best, and
+only a higher on-resistance, which the droop rule forbids, would lower it.
+
+The second attempt replaced each output inverter by a kit NOR2 of its
+NAND2's output and ISO, and the ISO inverter by a NOR2 with tied inputs,
+so that every gate holds an off stack in sleep. The isolation then leaks
+60.9 nA against 169 nA, and Q rises 93 ps later at ss (318 against 226 ps
+from Q_CORE, with an inverter and 10 fF on Q). The third attempt gave ISO
+an x1 buffer (9.8 nA, a 1.74 ns rising edge at ss on the 0.14 pF of the
+new load) or an x2 (13.7 nA, 0.88 ns). With the second and third together
+and the x1 buffer, the macro's sleep bench gave 0.733 uA at ff.
+
+The second attempt and the x2 buffer were taken into the circuit, with the
+clamp of design failure 24. Even with no HDRP at all the macro would draw
+about 0.53 to 0.56 uA, because the array's own leakage through the clamp is
+430 to 458 nA at that corner. The row stays in ``signoff/pending`` with its
+figure from the CI run, and meeting it needs a cell or array that leaks
+less, not a change of the periphery.

@@ -2,10 +2,11 @@
 # ============================================================================
 #  plot_datasheet.py    datasheet plots from one sign-off run
 # ============================================================================
-"""Usage: python3 doc/plot_datasheet.py [RUN] [--only icrit vret wake] [--out FOLDER]"""
+"""Usage: python3 doc/plot_datasheet.py [RUN] [--only icrit vret wake margin] [--sweep RUN ...] [--out FOLDER]"""
 
 import argparse
 import csv
+import glob
 import math
 import os
 import sys
@@ -16,17 +17,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-HEADER        = ["row", "where", "value", "unit", "netlist"]
-ICRIT_ROW     = "critical_current"
-ICRIT_LIMIT   = 50.0
-RAIL_ROW      = "sleep_rail"
-WAKE_CORNER   = "ss"
-WAKE_FILE     = "wake_waves.txt"
-WAKE_COLUMNS  = ["time", "v(sleep)", "v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)",
-                 "v(ready)", "v(q0)"]
-FIGURE_SIZE   = (6.0, 4.0)
-DPI           = 100
-JITTER_SEED   = 1
+HEADER         = ["row", "where", "value", "unit", "netlist"]
+ICRIT_ROW      = "critical_current"
+ICRIT_LIMIT    = 50.0
+RAIL_ROW       = "sleep_rail"
+WAKE_CORNER    = "ss"
+WAKE_FILE      = "wake_waves.txt"
+WAKE_COLUMNS   = ["time", "v(sleep)", "v(xmacro.xcore.vdda)", "v(xmacro.xcore.vddp)",
+                  "v(ready)", "v(q0)"]
+# margin against the rail, from runs at tt with the supply moved
+MARGIN_CORNER  = "tt"
+MARGIN_BENCHES = {"icrit": "icrit_na", "icrit_clamp": "icrit_na", "tcrit": "tcrit_ns"}
+# tcrit's rail comes from the extracted array, a few mV off the schematic one
+RAIL_AGREEMENT = 5e-3
+FIGURE_SIZE    = (6.0, 4.0)
+DPI            = 100
+JITTER_SEED    = 1
 
 
 class PlotInputError(ValueError):
@@ -109,6 +115,78 @@ def rail_voltages(records):
             raise PlotInputError(f"row {RAIL_ROW}: corner {corner} given twice")
         rails[corner] = value
     return rails
+
+
+def read_figures(path):
+    """The 'name = number' lines of a command bench's log, comments skipped."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except FileNotFoundError as error:
+        raise PlotInputError(f"{path}: no such file") from error
+    except UnicodeDecodeError as error:
+        raise PlotInputError(f"{path}: unreadable: {error}") from error
+    if text and not text.endswith("\n"):
+        raise PlotInputError(f"{path}: last line is cut off")
+
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name:
+            raise PlotInputError(f"{path}:{number}: not a figure: {line!r}")
+        try:
+            figures[name] = float(value)
+        except ValueError as error:
+            raise PlotInputError(f"{path}:{number}: not a number: {value!r}") from error
+        if not math.isfinite(figures[name]):
+            raise PlotInputError(f"{path}:{number}: not finite: {value!r}")
+    return figures
+
+
+def margin_sweep(runs, corner=MARGIN_CORNER):
+    """Nominal margins at one corner against the rail its clamp sets, by supply.
+
+    Each run folder holds runs of the icrit, icrit_clamp and tcrit benches
+    at the corner with the supply moved (spec/BENCH/CORNER_vdd_V). Every
+    supply must carry all three, on the same rail.
+    """
+    points = {}
+    for run in runs:
+        for bench in MARGIN_BENCHES:
+            pattern = os.path.join(run, "spec", bench, f"{corner}_vdd_*", "command.log")
+            for path in glob.glob(pattern):
+                supply_text = os.path.basename(os.path.dirname(path))[len(corner) + 5:]
+                try:
+                    supply = float(supply_text)
+                except ValueError as error:
+                    raise PlotInputError(f"{path}: supply {supply_text!r} is not a number") from error
+                point = points.setdefault(supply, {})
+                if bench in point:
+                    raise PlotInputError(f"{bench} at {corner}, {supply} V: given twice")
+                figures = read_figures(path)
+                missing = [name for name in ("rail_v", MARGIN_BENCHES[bench]) if name not in figures]
+                if missing:
+                    raise PlotInputError(f"{path}: no figure {', '.join(missing)}")
+                point[bench] = (figures["rail_v"], figures[MARGIN_BENCHES[bench]])
+
+    incomplete = sorted(supply for supply, point in points.items() if len(point) != len(MARGIN_BENCHES))
+    if incomplete:
+        raise PlotInputError(f"supplies {incomplete} at {corner} lack a run of {', '.join(MARGIN_BENCHES)}")
+    if len(points) < 3:
+        raise PlotInputError(f"{len(points)} supplies at {corner}, a curve needs at least 3")
+
+    table = {name: [] for name in ("supply", "rail", *MARGIN_BENCHES)}
+    for supply in sorted(points):
+        rails = [rail for rail, _ in points[supply].values()]
+        if max(rails) - min(rails) > RAIL_AGREEMENT:
+            raise PlotInputError(f"{corner}, {supply} V: the benches found rails of {min(rails)} to {max(rails)} V")
+        table["supply"].append(supply)
+        table["rail"].append(points[supply]["icrit"][0])
+        for bench, (_, value) in points[supply].items():
+            table[bench].append(value)
+    return {name: np.array(values) for name, values in table.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -231,6 +309,38 @@ def plot_wake(waves, output):
     _save(figure, output)
 
 
+def plot_margin(sweep, rails, output):
+    figure, current_axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    time_axes = current_axes.twinx()
+
+    current_axes.semilogy(sweep["rail"], sweep["icrit"], "o-", color="C0", markersize=4,
+                          label="critical current, rail held")
+    current_axes.semilogy(sweep["rail"], sweep["icrit_clamp"], "s-", color="C1", markersize=4,
+                          label="critical current, rail on its clamp")
+    time_axes.plot(sweep["rail"], sweep["tcrit"], "^-", color="C2", markersize=4,
+                   label="critical time, rail on its clamp")
+    current_axes.axhline(ICRIT_LIMIT, color="black", linestyle="--", linewidth=0.8)
+    time_axes.axhline(1.0, color="C2", linestyle=":", linewidth=0.8)
+
+    # rail that each corner's clamp sets at its own supply
+    for corner, rail in rails.items():
+        current_axes.axvline(rail, color="grey", linewidth=0.6)
+        current_axes.annotate(corner, (rail, 1.0), xycoords=("data", "axes fraction"), xytext=(2, -10),
+                              textcoords="offset points", fontsize=7, color="grey")
+
+    current_axes.set_xlabel(f"VDDA in sleep at {MARGIN_CORNER} (V), supply "
+                            f"{sweep['supply'].min():.2f} to {sweep['supply'].max():.2f} V")
+    current_axes.set_ylabel("critical current (nA)")
+    time_axes.set_ylabel("critical time (ns)")
+    time_axes.set_ylim(0.0, 1.15 * sweep["tcrit"].max())
+    lines = current_axes.get_legend_handles_labels()
+    more = time_axes.get_legend_handles_labels()
+    current_axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="center left")
+    current_axes.set_title(f"Retention margin against the rail, nominal cell at {MARGIN_CORNER}", fontsize=10)
+    current_axes.grid(True, which="both", linewidth=0.3)
+    _save(figure, output)
+
+
 def _save(figure, output):
     figure.tight_layout()
     figure.savefig(output)
@@ -242,7 +352,7 @@ def _save(figure, output):
 #  Command line
 # ----------------------------------------------------------------------------
 
-PLOTS = ("icrit", "vret", "wake")
+PLOTS = ("icrit", "vret", "wake", "margin")
 
 
 def main(argv=None):
@@ -253,18 +363,24 @@ def main(argv=None):
     parser.add_argument("--out", default=here)
     parser.add_argument("--wake-corner", default=WAKE_CORNER)
     parser.add_argument("--wake-file", help="waveform file in place of the run's own")
+    parser.add_argument("--sweep", nargs="+", default=[],
+                        help="runs of icrit, icrit_clamp and tcrit at tt with the supply moved, for margin")
     arguments = parser.parse_args(argv)
+    if "margin" in arguments.only and not arguments.sweep:
+        parser.error("the margin plot needs --sweep")
 
     # Every input is read before any plot is drawn, so a failed run leaves
     # the committed pictures as they were.
-    samples = rails = waves = None
+    samples = rails = waves = sweep = None
     try:
-        if {"icrit", "vret"} & set(arguments.only):
+        if {"icrit", "vret", "margin"} & set(arguments.only):
             records = read_values(os.path.join(arguments.run, "spec", "values.csv"))
             if "icrit" in arguments.only:
                 samples = critical_currents(records)
-            if "vret" in arguments.only:
+            if {"vret", "margin"} & set(arguments.only):
                 rails = rail_voltages(records)
+        if "margin" in arguments.only:
+            sweep = margin_sweep(arguments.sweep)
         if "wake" in arguments.only:
             path = arguments.wake_file or os.path.join(
                 arguments.run, "spec", "wake", arguments.wake_corner, WAKE_FILE)
@@ -275,8 +391,10 @@ def main(argv=None):
 
     if samples is not None:
         plot_icrit(samples, os.path.join(arguments.out, "icrit_distribution.png"))
-    if rails is not None:
+    if rails is not None and "vret" in arguments.only:
         plot_vret(rails, os.path.join(arguments.out, "vret_corners.png"))
+    if sweep is not None:
+        plot_margin(sweep, rails, os.path.join(arguments.out, "margin_rail.png"))
     if waves is not None:
         plot_wake(waves, os.path.join(arguments.out, "wake_sequence.png"))
     return 0

@@ -18,6 +18,7 @@ from dsm.spice import Session, SimulationError, deck_head, failures, printed, ru
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import icrit  # noqa: E402
@@ -425,6 +426,34 @@ def test_clamp_deck_forces_the_probe_only_after_its_operating_point(tmp_path):
              ("op", "alter vbase dc = $&node_q", "alter rforce = 1", "dc vforce 0 $&bottom -0.005")]
     assert order == sorted(order)
     assert "rforce" not in "\n".join(icrit.array_deck(settings, "plain"))
+
+
+def test_sample_header_names_the_mismatch_sections_and_the_seed(tmp_path):
+    settings = {"header": FIXTURES / "signoff_header_ss.spice", "folder": tmp_path, "corner": "ss"}
+    drawn = icrit.sample_settings(settings, 68)
+    lines = drawn["header"].read_text().splitlines()
+    assert drawn["folder"] == tmp_path and drawn["corner"] == "ss"
+    assert lines[2] == ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch"
+    assert lines[4] == ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch"
+    assert lines[7] == ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss"
+    assert ".option seed=68 method=gear reltol=1e-4" in lines
+    assert sum("_mismatch" in line for line in lines) == 5
+    assert icrit.sample_settings(drawn, 3)["header"].read_text().count("_mismatch") == 5
+
+
+@pytest.mark.parametrize("cut", ["cornerCAP", "seed="])
+def test_sample_header_without_a_section_or_seed_fails(tmp_path, cut):
+    header = tmp_path / "header.spice"
+    text = (FIXTURES / "signoff_header_ss.spice").read_text()
+    header.write_text("\n".join(line for line in text.splitlines() if cut not in line) + "\n")
+    with pytest.raises(SimulationError):
+        icrit.sample_settings({"header": header, "folder": tmp_path}, 5)
+
+
+def test_worst_sample_must_be_known_at_the_corner():
+    with pytest.raises(SimulationError):
+        icrit.worst_sample({"corner": "nokit"})
+    assert all(1 <= icrit.worst_sample({"corner": corner}) <= 100 for corner in ("tt", "ss", "ff", "sf", "fs"))
 
 
 def test_cell_with_other_devices_is_refused():

@@ -114,3 +114,84 @@ def test_known_file_draws_both_plots(tmp_path):
     assert plots.main([str(run), "--only", "icrit", "vret", "--out", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.glob("*.png")) == [
         "icrit_distribution.png", "vret_corners.png"]
+
+
+# ----------------------------------------------------------------------------
+#  Margin against the rail
+# ----------------------------------------------------------------------------
+
+def sweep_copy(tmp_path):
+    run = tmp_path / "sweep"
+    shutil.copytree(CASES / "margin_sweep", run)
+    return run
+
+
+def test_margin_sweep_is_ordered_by_supply_on_the_icrit_rail():
+    sweep = plots.margin_sweep([CASES / "margin_sweep"])
+    assert sweep["supply"].tolist() == [1.08, 1.2, 1.32]
+    assert sweep["rail"].tolist() == [0.7114, 0.8049, 0.8912]
+    assert sweep["icrit"].tolist() == [1754.9, 2822.0, 3504.0]
+    assert sweep["icrit_clamp"].tolist() == [151.2, 190.8, 230.5]
+    assert sweep["tcrit"].tolist() == [1.3727, 0.866, 0.662]
+
+
+def test_margin_sweep_pools_runs_of_separate_benches(tmp_path):
+    runs = []
+    for bench in plots.MARGIN_BENCHES:
+        run = tmp_path / bench
+        shutil.copytree(CASES / "margin_sweep" / "spec" / bench, run / "spec" / bench)
+        runs.append(run)
+    assert plots.margin_sweep(runs)["tcrit"].tolist() == [1.3727, 0.866, 0.662]
+
+
+def test_margin_sweep_without_one_bench_at_one_supply_fails(tmp_path):
+    run = sweep_copy(tmp_path)
+    shutil.rmtree(run / "spec" / "icrit_clamp" / "tt_vdd_1.2")
+    with pytest.raises(plots.PlotInputError, match="lack a run"):
+        plots.margin_sweep([run])
+
+
+def test_margin_sweep_of_two_supplies_fails(tmp_path):
+    run = sweep_copy(tmp_path)
+    for bench in plots.MARGIN_BENCHES:
+        shutil.rmtree(run / "spec" / bench / "tt_vdd_1.32")
+    with pytest.raises(plots.PlotInputError, match="at least 3"):
+        plots.margin_sweep([run])
+
+
+def test_margin_sweep_with_rails_apart_fails(tmp_path):
+    run = sweep_copy(tmp_path)
+    log = run / "spec" / "tcrit" / "tt_vdd_1.08" / "command.log"
+    log.write_text(log.read_text().replace("rail_v = 0.7116", "rail_v = 0.7216"))
+    with pytest.raises(plots.PlotInputError, match="rails"):
+        plots.margin_sweep([run])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tcrit_ns = 0.866", "tcrit_ns = fast", "not a number"),
+    ("tcrit_ns = 0.866", "tcrit_ns 0.866", "not a figure"),
+    ("tcrit_ns = 0.866", "tcrit_ns = nan", "not finite"),
+    ("tcrit_ns = 0.866", "time_ns = 0.866", "no figure tcrit_ns"),
+])
+def test_garbled_bench_log_fails(tmp_path, old, new, message):
+    run = sweep_copy(tmp_path)
+    log = run / "spec" / "tcrit" / "tt_vdd_1.2" / "command.log"
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(plots.PlotInputError, match=message):
+        plots.margin_sweep([run])
+
+
+def test_cut_off_bench_log_fails(tmp_path):
+    run = sweep_copy(tmp_path)
+    log = run / "spec" / "icrit" / "tt_vdd_1.2" / "command.log"
+    log.write_text(log.read_text().rstrip("\n"))
+    with pytest.raises(plots.PlotInputError, match="cut off"):
+        plots.margin_sweep([run])
+
+
+def test_margin_plot_is_drawn_from_a_known_sweep(tmp_path):
+    run = run_folder(tmp_path, "datasheet_values.csv")
+    status = plots.main([str(run), "--only", "margin", "--sweep", str(CASES / "margin_sweep"),
+                         "--out", str(tmp_path)])
+    assert status == 0
+    assert [path.name for path in tmp_path.glob("*.png")] == ["margin_rail.png"]
