@@ -58,6 +58,7 @@ SETTLED_DRIFT = 2e-3
 MIN_GAP       = 0.01
 
 # macro runs
+RECOVERED    = 0.95
 SLEEP_HOLD   = 100e-9
 IDLE_FROM    = 2e-9
 IDLE_MARGIN  = 0.5e-9
@@ -103,29 +104,48 @@ def _waveform(times, voltages, start):
     return times, voltages
 
 
-def time_constant(times, voltages, start, final):
-    """Time from `start` until the gap to `final` has shrunk to 1/e of its value at `start`.
-
-    This is the time constant of the exponential that passes through the same
-    two points, which is what the model's rail follows.
-    """
+def _gap_time(times, voltages, start, final, target):
+    """Time from `start` until the gap to `final` has shrunk to `target` of its value at `start`."""
     times, voltages = _waveform(times, voltages, start)
     initial = float(np.interp(start, times, voltages))
     gap = final - initial
     if abs(gap) < MIN_GAP:
         raise BenchError(f"rail starts {abs(gap) * 1e3:.3g} mV from its final value")
     remaining = (final - voltages) / gap
-    target = math.exp(-1.0)
     after = np.flatnonzero((times > start) & (remaining <= target))
     if after.size == 0:
-        raise BenchError("rail never recovers to within 1/e of its start gap")
+        raise BenchError(f"rail never recovers to within {target:.3g} of its start gap")
     index = after[0]
     previous = max(index - 1, 0)
     if times[previous] < start:
-        return float(np.interp(target, [1.0, remaining[index]], [start, times[index]])) - start
+        return float(np.interp(target, [remaining[index], 1.0], [times[index], start])) - start
     crossing = np.interp(target, [remaining[index], remaining[previous]],
                          [times[index], times[previous]])
     return float(crossing) - start
+
+
+def time_constant(times, voltages, start, final):
+    """Time from `start` until the gap to `final` has shrunk to 1/e of its value at `start`.
+
+    This is the time constant of the exponential that passes through the same
+    two points, which is what the model's rail follows in sleep.
+    """
+    return _gap_time(times, voltages, start, final, math.exp(-1.0))
+
+
+def recovery_constant(times, voltages, start, final, level):
+    """Time constant of the exponential from the rail at `start` that reaches `level` when the rail does.
+
+    A header charges its rail in saturation first, so the rail is no
+    exponential, and the model's recovering rail is fitted where the model
+    judges it, at RAIL_OK of VDD.
+    """
+    times, voltages = _waveform(times, voltages, start)
+    initial = float(np.interp(start, times, voltages))
+    target = (final - level) / (final - initial) if final != initial else math.nan
+    if not 0.0 < target < 1.0:
+        raise BenchError(f"level {level:g} V does not lie between the start {initial:g} V and {final:g} V")
+    return _gap_time(times, voltages, start, final, target) / math.log(1.0 / target)
 
 
 def settled_level(times, voltages, end, window, limit):
@@ -498,8 +518,8 @@ def core_rails(settings, extracted):
     return {
         "tau_sleep_a": time_constant(times[asleep], vdda[asleep], off, sleep_a),
         "tau_sleep_p": time_constant(times[asleep], vddp[asleep], off, sleep_p),
-        "tau_a": time_constant(times, vdda, on, vdd),
-        "tau_p": time_constant(times, vddp, on, vdd),
+        "tau_a": recovery_constant(times, vdda, on, vdd, RECOVERED * vdd),
+        "tau_p": recovery_constant(times, vddp, on, vdd, RECOVERED * vdd),
         "sleep_a": sleep_a,
         "sleep_p": sleep_p,
         "sleep_core_ua": figure(text, "sleep_ua"),
@@ -619,7 +639,16 @@ def wake_deck(settings, extracted):
         'echo "ready_rise_s = $&ready_rise"',
         'echo "vdda_ready_v = $&vdda_ready"',
         'echo "vddp_ready_v = $&vddp_ready"',
+        f"let vrecovered = {RECOVERED * settings['vdd']:.6g}",
     ]
+    # each rail from its header's gate falling to RECOVERED of VDD
+    for rail, probe, gate in (("vdda", vdda, "slp_a"), ("vddp", vddp, "slp_p")):
+        control += [
+            f"meas tran {gate}_fall when v(xmacro.{gate})=$&vhalf fall=1 td={request:.4e}",
+            f"meas tran {rail}_recovered when {probe}=$&vrecovered rise=1 td=$&{gate}_fall",
+            f"let {rail}_recovery_ns = ({rail}_recovered - {gate}_fall) * 1e9",
+            f'echo "{rail}_recovery_ns = $&{rail}_recovery_ns"',
+        ]
     control += gen_decks.first_correct_read(read_edges, expected, request, stop)
     control += ["let wake_ns = wake * 1e9", 'echo "wake_ns = $&wake_ns"', 'echo "first_read = $&first_read"']
     deck = macro_deck("model: macro wake on transistors", settings, timeline, extracted, saves,
@@ -641,7 +670,8 @@ def macro_wake(settings, extracted):
     if figure(text, "slp_a_start_v") < 0.5 * settings["vdd"]:
         raise BenchError("the wake run starts with its array header on")
     result = {name: figure(text, name) for name in
-              ("wake_ns", "vdda_ready_v", "vddp_ready_v", "vdda_request_v")}
+              ("wake_ns", "vdda_ready_v", "vddp_ready_v", "vdda_request_v",
+               "vdda_recovery_ns", "vddp_recovery_ns")}
     result["first_read"] = read_number(text, "first_read")
     return result, timing
 
@@ -678,6 +708,7 @@ def stimulus_parameters(timing):
         "STOP": timing["stop"] * 1e9,
         "SETTLE": s.SETTLE * 1e9,
         "STROBE": s.STROBE * 1e9,
+        "RECOVERED": RECOVERED,
         "FIRST_READ": timing["first_read"],
         "READS": timing["reads"],
         "WORD": gen_decks.STORED_WORD,
@@ -772,6 +803,12 @@ def main():
     print(f"ready_rail_error_pct = {error_pct(model_vdda_ready, wake['vdda_ready_v']):.3f}")
     print(f"model_vddp_ready_v = {figure(output, 'model_ready_vddp_v'):.4f}")
     print(f"vddp_ready_v = {wake['vddp_ready_v']:.4f}")
+    for supply in ("vdda", "vddp"):
+        model_recovery = figure(output, f"model_{supply}_recovery_ns")
+        recovery = wake[f"{supply}_recovery_ns"]
+        print(f"model_{supply}_recovery_ns = {model_recovery:.4f}")
+        print(f"{supply}_recovery_ns = {recovery:.4f}")
+        print(f"{supply}_recovery_error_pct = {error_pct(model_recovery, recovery):.3f}")
     print(f"first_read = {wake['first_read']}")
     print(f"model_first_read = {model_first}")
     print(f"vdda_request_v = {wake['vdda_request_v']:.4f}")

@@ -362,13 +362,18 @@ and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
    * - 23
      - The cell's long pull-up costs retention margin rather than leakage.
      - low
-     - Left for the work on the stretch rows, which trades the pull-up for a
-       stronger hold and a lower hot rail. A pull-up of 0.15/0.25 um was
-       tried on the schematic: 1300 against 800 nA on the held rail at ss,
-       but 7.48 against 8.37 nA with the rail on its clamp (design failure
-       22).
-     - Not covered yet. It goes with the work that stretches the retention
-       margin, with the column bench at sf checking write margin.
+     - The pull-up was kept. A pull-up of 0.15/0.25 um raised the held-rail
+       figure at ss from 800 to 1300 nA but lowered the on-clamp one from
+       8.37 to 7.48 nA (design failure 22), because on its clamp the rail
+       gives way before the cell. The hot rail was lowered by the clamp
+       instead: diodes of 1/4 um lift the rail at -40 C and lower it at
+       105 C (design failure 24), and the isolation was rebuilt for leakage
+       (design failure 25). The cell did not change, so write margin was
+       not run again.
+     - ``sleep_current_stretch`` and ``critical_current`` in CI-5; the worst
+       critical current of 100 samples is 478 nA (fs), over the 100 nA
+       kept for a stretch figure. The stretch rows stay missed and listed
+       in ``signoff/pending``.
    * - 24
      - The critical current is taken on a held rail, while the sleeping
        array's rail has almost no DC strength (8.4 nA at ss on its own
@@ -376,13 +381,16 @@ and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
      - high
      - The icrit bench also pulls the nominal cell's high node down with
        VDDA left on its clamp, header and array (bench ``icrit_clamp``,
-       ``dsm.branch_peak``). The rail is not given DC strength yet: three
-       attempts are in design failure 22, and none kept every other row
-       with margin.
-     - Project row ``critical_current_on_clamp``, at least 50 nA at every
-       corner: missed at ss with 8.37 nA, met at the other four (60.4 to
-       694.5 nA), and listed in ``signoff/pending``. The worst mismatch
-       sample on its clamp is not measured yet.
+       ``dsm.branch_peak``), and does the same for the binding run's worst
+       mismatch sample at each corner, drawn again from its seed. Three
+       attempts at a rail with DC strength are in design failure 22; the
+       clamp of design failure 24 raised the figure at ss from 8.37 to
+       10.7 nA. The datasheet gives both figures, what each covers, and
+       both against the rail at tt.
+     - Project rows ``critical_current_on_clamp`` and
+       ``critical_current_on_clamp_worst``, at least 50 nA at every corner:
+       missed at ss (10.7 and 7.75 nA) and met at the other four, both
+       listed in ``signoff/pending``.
    * - 25
      - The model's wake agreement could not fail, since most of the wake is
        counted edges and the access came from the compared run.
@@ -459,12 +467,14 @@ listed below with the run that covers each.
      - The model's rail rows compare VDDA at READY, where both rails sit at
        VDD, so a rail time constant five times too slow passes every row.
      - medium
-     - Not fixed yet. Rows on the time from each header turning on to its
-       rail at 95% of VDD, model against transistors, and a planted fault
-       that doubles TAU_A, go with the next work on the model bench.
-     - Not covered. The rows and the fault stand in ``signoff/pending`` as
-       ``vdda_recovery_agreement``, ``vddp_recovery_agreement`` and
-       ``model_rail_slow``.
+     - Rows compare each rail's recovery in the wake, from its header's
+       gate falling to 95% of VDD, model against transistors. Their first
+       runs showed the model's rails late, and TAU_A and TAU_P are now
+       fitted at 95% of VDD in the block run (design failure 26).
+     - Rows ``vdda_recovery_agreement`` and ``vddp_recovery_agreement`` at
+       every corner, at most 20%, in CI-5. The planted
+       ``model_rail_slow.patch`` doubles TAU_A in the model and fails the
+       tt copy ``vdda_recovery_agreement_tt``.
    * - 30
      - Tcrit at ss was taken with VDDA held by an ideal source, which feeds
        the slow creep after the pulse (45 ns held against 25.9 ns on the

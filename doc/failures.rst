@@ -587,3 +587,21 @@ about 0.53 to 0.56 uA, because the array's own leakage through the clamp is
 430 to 458 nA at that corner. The row stays in ``signoff/pending`` with its
 figure from the CI run, and meeting it needs a cell or array that leaks
 less, not a change of the periphery.
+
+26 The model's rails reached 95% of VDD late
+============================================
+
+The first runs of the rows that compare each rail's recovery in the wake,
+from its header's gate falling to 95% of VDD, gave at tt 7.24 ns in the
+model against 3.04 ns on transistors for VDDP (138%), and 3.86 against
+3.24 ns for VDDA (19%). The recovery time constants had been fitted where
+the block run's rail closed its gap to 1/e, 2.42 ns for VDDP, and the model
+then needs three of them to reach 95%. A header charges its rail in
+saturation first, so the rail rises almost linearly and reaches 95% well
+before an exponential through its 1/e point does. The model judges a rail
+at 95% of VDD (RAIL_OK), so TAU_A and TAU_P are now fitted at that level:
+each is the time constant of the exponential from the rail at the header's
+turn-on that reaches 95% of VDD when the block run's rail does. The fit
+at 1/e also had a latent fault, an interpolation on falling sample points
+when the first point after the turn-on already lay past the target, which
+the same change removed.

@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT / "rtl"))
 import gen_corners  # noqa: E402
 import model  # noqa: E402
 from model import (BenchError, error_pct, figure, hold_voltage, mismatch_header, read_number,  # noqa: E402
-                   settled_level, time_constant, uncounted_ns, worst_access, worst_critical)
+                   recovery_constant, settled_level, time_constant, uncounted_ns, worst_access,
+                   worst_critical)
 
 CORNER_CASES = ROOT / "tests" / "cases" / "model_corners"
 
@@ -103,6 +104,28 @@ def test_time_constant_needs_recovery():
     times, voltages = _rail(1e-9, 0.8, 1.0, 2e-9)
     with pytest.raises(BenchError):
         time_constant(times, voltages, 1e-9, 1.2)
+
+
+@pytest.mark.parametrize("initial, tau", [(0.805, 2e-9), (0.0, 2.3e-9)])
+def test_recovery_constant_of_exponential_is_its_time_constant(initial, tau):
+    times, voltages = _rail(1.5e-9, initial, 1.2, tau)
+    assert recovery_constant(times, voltages, 1.5e-9, 1.2, 1.14) == pytest.approx(tau, rel=0.01)
+
+
+def test_recovery_constant_of_ramp_meets_it_at_the_level():
+    # 0 to 1.2 V in 4 ns, then flat: 95% at 3.8 ns, ln(20) time constants
+    times = np.arange(0.0, 20e-9, 10e-12)
+    voltages = np.clip(1.2 * (times - 1e-9) / 4e-9, 0.0, 1.2)
+    tau = recovery_constant(times, voltages, 1e-9, 1.2, 1.14)
+    assert tau == pytest.approx(3.8e-9 / math.log(20.0), rel=0.01)
+    assert time_constant(times, voltages, 1e-9, 1.2) == pytest.approx(4e-9 * (1 - math.exp(-1.0)), rel=0.01)
+
+
+@pytest.mark.parametrize("level", [1.2, 1.25, 0.7])
+def test_recovery_constant_level_outside_the_swing_fails(level):
+    times, voltages = _rail(1e-9, 0.8, 1.2, 2e-9)
+    with pytest.raises(BenchError):
+        recovery_constant(times, voltages, 1e-9, 1.2, level)
 
 
 @pytest.mark.parametrize("change", ["short", "nan", "backwards", "settled", "late_start", "lengths"])
@@ -320,6 +343,15 @@ def test_model_wakes_on_the_counted_edge(tmp_path):
     assert figure(output, "model_wake_ns") == pytest.approx(83.3, abs=0.01)
     assert read_number(output, "model_first_read") == 1
     assert figure(output, "model_request_vdda_v") == pytest.approx(0.804, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau_a, tau_p", [(2.0, 3.0), (4.0, 1.5)])
+def test_model_rails_recover_on_their_time_constants(tmp_path, tau_a, tau_p):
+    # VDDA from V_RET 0.804 V and VDDP from V_SLEEP_P 0 V, to 95% of 1.2 V
+    output = _model_wake(tmp_path, TAU_A=tau_a, TAU_P=tau_p)
+    assert figure(output, "model_vdda_recovery_ns") == pytest.approx(
+        tau_a * math.log((1.2 - 0.804) / (0.05 * 1.2)), abs=2e-3)
+    assert figure(output, "model_vddp_recovery_ns") == pytest.approx(tau_p * math.log(1.0 / 0.05), abs=2e-3)
 
 
 def test_model_access_time_moves_wake(tmp_path):

@@ -26,6 +26,7 @@ module model_wake #(
     parameter real STOP        = 170.0,
     parameter real SETTLE      = 0.3,
     parameter real STROBE      = 1.0,
+    parameter real RECOVERED   = 0.95,
     parameter int  FIRST_READ  = 5,
     parameter int  READS       = 2,
     parameter int  WORD        = 5
@@ -37,7 +38,8 @@ module model_wake #(
     logic [15:0] q;
     logic        ready;
 
-    real start, q_changed, wake, vdda_ready, vddp_ready, vdda_request;
+    real start = 0.0, q_changed, wake, vdda_ready, vddp_ready, vdda_request;
+    real vdda_recovery = 0.0, vddp_recovery = 0.0;
     real supply_idle, supply_asleep, supply_read;
     int  first_read = 0;
 
@@ -62,6 +64,27 @@ module model_wake #(
     always @(posedge ready) begin
         vdda_ready = dut.vdda;
         vddp_ready = dut.vddp;
+    end
+
+    // rail recovery in the wake, from the header's gate falling to RECOVERED of VDD
+    localparam real RECOVERY_STEP = 0.001;
+
+    always @(negedge dut.slp_a) begin
+        if (start > 0.0) begin
+            real fall;
+            fall = $realtime;
+            while (dut.vdda_now() < RECOVERED * VDD) #(RECOVERY_STEP);
+            vdda_recovery = $realtime - fall;
+        end
+    end
+
+    always @(negedge dut.slp_p) begin
+        if (start > 0.0) begin
+            real fall;
+            fall = $realtime;
+            while (dut.vddp_now() < RECOVERED * VDD) #(RECOVERY_STEP);
+            vddp_recovery = $realtime - fall;
+        end
     end
 
     initial begin
@@ -129,6 +152,8 @@ module model_wake #(
         $display("model_request_vdda_v = %0.6f", vdda_request);
         $display("model_ready_vdda_v = %0.6f", vdda_ready);
         $display("model_ready_vddp_v = %0.6f", vddp_ready);
+        $display("model_vdda_recovery_ns = %0.6f", vdda_recovery);
+        $display("model_vddp_recovery_ns = %0.6f", vddp_recovery);
         $display("model_idle_ua = %0.6g", supply_idle);
         $display("model_asleep_ua = %0.6g", supply_asleep);
         $display("model_read_ua = %0.6g", supply_read);
