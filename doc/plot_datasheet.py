@@ -117,18 +117,23 @@ def rail_voltages(records):
     return rails
 
 
-def read_figures(path):
-    """The 'name = number' lines of a command bench's log, comments skipped."""
+def read_text(path, encoding, missing=""):
+    """A whole text file, whose last line must be complete."""
     try:
-        with open(path, encoding="utf-8") as handle:
+        with open(path, encoding=encoding) as handle:
             text = handle.read()
     except FileNotFoundError as error:
-        raise PlotInputError(f"{path}: no such file") from error
+        raise PlotInputError(f"{path}: no such file{missing}") from error
     except UnicodeDecodeError as error:
-        raise PlotInputError(f"{path}: unreadable: {error}") from error
+        raise PlotInputError(f"{path}: not {encoding}") from error
     if text and not text.endswith("\n"):
         raise PlotInputError(f"{path}: last line is cut off")
+    return text
 
+
+def read_figures(path):
+    """The 'name = number' lines of a command bench's log, comments skipped."""
+    text = read_text(path, "utf-8")
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -195,19 +200,10 @@ def margin_sweep(runs, corner=MARGIN_CORNER):
 
 def read_waves(path, columns=WAKE_COLUMNS, min_rows=10):
     """Named columns of an ngspice wrdata file written under wr_vecnames."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            text = handle.read()
-    except FileNotFoundError as error:
-        raise PlotInputError(f"{path}: no such file; the wake run writes it") from error
-    except UnicodeDecodeError as error:
-        raise PlotInputError(f"{path}: not ASCII") from error
-
+    text = read_text(path, "ascii", "; the wake run writes it")
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise PlotInputError(f"{path}: empty")
-    if text and not text.endswith("\n"):
-        raise PlotInputError(f"{path}: last line is cut off")
 
     names = [name.lower() for name in lines[0]]
     missing = [name for name in columns if name not in names]
