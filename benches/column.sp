@@ -60,7 +60,7 @@ Xdrv_iso    iso     low_in   vbench 0 sg13g2_buf_2
 
 Xcontrol clk cs ready we iso clki pre_n wlen wde sae vddp 0 control
 
-Xdecoder clk a0 a1 a2 a3 wlen
+Xdecoder clki a0 a1 a2 a3 wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vddp 0 decoder
 

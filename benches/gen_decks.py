@@ -59,7 +59,7 @@ def rw_deck(extracted):
     timeline = s.Timeline(state="WAKE", period=RW_PERIOD)
     power_up(timeline)
     accesses = []
-    reads, read_words = [], []
+    reads = []
     for inverse in (False, True):
         for word in range(s.WORDS):
             accesses.append((timeline.edge(s.access(word, True, s.checkerboard(word, inverse))), word))
@@ -67,7 +67,6 @@ def rw_deck(extracted):
             edge_time = timeline.edge(s.access(word))
             accesses.append((edge_time, word))
             reads.append((edge_time, s.checkerboard(word, inverse), word > 0))
-            read_words.append(word)
     timeline.edge(s.IDLE)
     stop = timeline.end()
 
@@ -76,7 +75,6 @@ def rw_deck(extracted):
     saves.append(f"v({s.MACRO_PROBE}.sae)")
     control = [s.strobe_checks([(t, data) for t, data, _ in reads], period=RW_PERIOD)]
     control.append(s.access_checks(reads))
-    control.append(s.segment_checks(reads, read_words))
 
     control.append("* highest unselected wordline in each access")
     control.append("let glitch = 0")
@@ -135,20 +133,16 @@ def hot_read_deck(extracted):
     """
     timeline = s.Timeline(state="WAKE", period=RW_PERIOD)
     power_up(timeline)
-    reads, read_words = [], []
+    reads = []
     for write, word, data in hot_accesses():
         edge_time = timeline.edge(s.access(word, write, data))
         if not write:
             reads.append((edge_time, data, True))
-            read_words.append(word)
     timeline.edge(s.IDLE)
     stop = timeline.end()
 
-    saves = s.output_saves() + [s.wordline_probe(word) for word in sorted(set(read_words))]
-    saves.append(f"v({s.MACRO_PROBE}.sae)")
     control = [s.strobe_checks([(t, data) for t, data, _ in reads], period=RW_PERIOD)]
     control.append(s.access_checks(reads))
-    control.append(s.segment_checks(reads, read_words))
     control += [
         "let access_ns = access * 1e9",
         'echo "errors = $&errors"',
@@ -156,7 +150,7 @@ def hot_read_deck(extracted):
     ]
     extra = "* array started with the checkerboard\n" + s.cell_states(stored_pattern(), extracted)
     return s.deck("rw, hot access: end words read in both polarities", timeline, extra,
-                  saves, "\n".join(control), stop, array=not extracted)
+                  s.output_saves(), "\n".join(control), stop, array=not extracted)
 
 
 # ----------------------------------------------------------------------------

@@ -21,9 +21,8 @@ import gen_decks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tyrsleepram.limits.toml"
-SEGMENTS     = ("clk_wl_ns", "wl_sae_ns", "sae_q_ns")
-FULL_FIGURES = ("errors", "access_ns", "wl_unselected_pct", "split_mv") + SEGMENTS
-HOT_FIGURES  = ("errors", "access_ns") + SEGMENTS
+FULL_FIGURES = ("errors", "access_ns", "wl_unselected_pct", "split_mv")
+HOT_FIGURES = ("errors", "access_ns")
 
 
 def own_temperature(corner):

@@ -332,45 +332,6 @@ def access_checks(reads, counter="access"):
     return "\n".join(lines)
 
 
-def segment_checks(reads, words):
-    """Control lines for the longest of each read-path segment over the reads.
-
-    The segments run from the CLK edge to the wordline's 50% point, from there
-    to SAE's, and from SAE's to the last toggling Q bit, whose crossings
-    access_checks has measured.
-    """
-    lines = ["let clk_wl = 0", "let wl_sae = 0", "let sae_q = 0"]
-    sae = f"v({MACRO_PROBE}.sae)"
-    previous = [0] * BITS
-    for index, ((edge_time, expected, toggle_known), word) in enumerate(zip(reads, words)):
-        wordline, enable = f"wlrise{index}", f"saerise{index}"
-        lines += [
-            f"meas tran {wordline} when {wordline_probe(word)}=$&vhalf rise=1 td={edge_time:.4e}",
-            f"meas tran {enable} when {sae}=$&vhalf rise=1 td={edge_time:.4e}",
-            f"if {wordline} - {edge_time:.4e} gt clk_wl",
-            f"let clk_wl = {wordline} - {edge_time:.4e}",
-            "end",
-            f"if {enable} - {wordline} gt wl_sae",
-            f"let wl_sae = {enable} - {wordline}",
-            "end",
-        ]
-        for bit, value in enumerate(expected):
-            if toggle_known and value != previous[bit]:
-                lines += [f"if a{index}_{bit} - {enable} gt sae_q",
-                          f"let sae_q = a{index}_{bit} - {enable}",
-                          "end"]
-        previous = expected
-    lines += [
-        "let clk_wl_ns = clk_wl * 1e9",
-        "let wl_sae_ns = wl_sae * 1e9",
-        "let sae_q_ns = sae_q * 1e9",
-        'echo "clk_wl_ns = $&clk_wl_ns"',
-        'echo "wl_sae_ns = $&wl_sae_ns"',
-        'echo "sae_q_ns = $&sae_q_ns"',
-    ]
-    return "\n".join(lines)
-
-
 def wordline_probe(row):
     return f"v({MACRO_PROBE}.wl{row})"
 

@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
@@ -19,17 +19,17 @@ T {L 0.35: offset sigma
 6.7 mV, 1 um2} 215 110 0 0 0.2 0.2 {}
 T {wide tail: fast
 regeneration at ss} 270 260 0 0 0.2 0.2 {}
-T {enable inverter, narrow:
-SAEB rise not critical} -200 480 0 0 0.2 0.2 {}
-T {enable inverter, wide:
-SAEB falls early on a slow SAE} -200 720 0 0 0.2 0.2 {}
-T {series pair, 1 um
+T {enable inverter,
+four gate loads} -200 480 0 0 0.2 0.2 {}
+T {enable inverter,
+four gate loads} -200 720 0 0 0.2 0.2 {}
+T {series pair, 0.6 um
 for a fast rise} 350 480 0 0 0.2 0.2 {}
-T {series pair, 1 um
+T {series pair, 0.6 um
 for a fast rise} 350 580 0 0 0.2 0.2 {}
-T {series pair, 1 um
+T {series pair, 0.6 um
 for a fast rise} 750 480 0 0 0.2 0.2 {}
-T {series pair, 1 um
+T {series pair, 0.6 um
 for a fast rise} 750 580 0 0 0.2 0.2 {}
 T {holds the output
 low while idle} 200 830 0 0 0.2 0.2 {}
@@ -39,72 +39,72 @@ T {holds the output
 low while idle} 600 830 0 0 0.2 0.2 {}
 T {minimum: drives
 one latch gate} 760 830 0 0 0.2 0.2 {}
-N -120 -130 480 -130 {lab=SAE}
+N -400 -130 480 -130 {lab=SAE}
 N -120 -130 -120 30 {lab=SAE}
 N 480 -130 480 30 {lab=SAE}
-N -320 280 -320 620 {lab=SAE}
+N -320 -130 -320 620 {lab=SAE}
 N -320 280 140 280 {lab=SAE}
 N -320 620 -20 620 {lab=SAE}
 N -220 70 -150 70 {lab=BL}
 N 510 70 580 70 {lab=BLB}
 N -120 70 -120 100 {lab=VDDP}
 N 480 70 480 100 {lab=VDDP}
-N 380 -70 410 -70 {lab=VDDP}
+N -50 -70 410 -70 {lab=VDDP}
 N -20 -70 -20 -30 {lab=VDDP}
-N -50 0 -20 0 {lab=VDDP}
+N -20 0 -50 0 {lab=VDDP}
 N -50 -70 -50 0 {lab=VDDP}
 N 380 -70 380 -30 {lab=VDDP}
 N 380 0 410 0 {lab=VDDP}
 N 410 -70 410 0 {lab=VDDP}
-N -20 70 -20 110 {lab=SN}
+N -20 30 -20 110 {lab=SN}
 N -90 70 -20 70 {lab=SN}
 N -20 50 340 50 {lab=SN}
-N 340 50 340 140 {lab=SN}
-N 380 90 380 110 {lab=SNB}
+N 340 0 340 140 {lab=SN}
+N 380 30 380 110 {lab=SNB}
 N 380 70 450 70 {lab=SNB}
 N 20 90 380 90 {lab=SNB}
-N 20 90 20 140 {lab=SNB}
+N 20 0 20 140 {lab=SNB}
 N -20 170 -20 210 {lab=TAIL}
 N 380 170 380 210 {lab=TAIL}
-N 180 210 380 210 {lab=TAIL}
+N -20 210 380 210 {lab=TAIL}
 N 180 210 180 250 {lab=TAIL}
-N -90 140 -20 140 {lab=VSS}
+N -20 140 -90 140 {lab=VSS}
 N 380 140 450 140 {lab=VSS}
 N 180 310 180 350 {lab=VSS}
 N 180 280 210 280 {lab=VSS}
 N 210 280 210 350 {lab=VSS}
 N 180 350 210 350 {lab=VSS}
-N 660 430 690 430 {lab=VDDP}
+N -50 430 690 430 {lab=VDDP}
 N 20 430 20 470 {lab=VDDP}
 N 20 500 50 500 {lab=VDDP}
 N 50 430 50 500 {lab=VDDP}
 N 260 430 260 470 {lab=VDDP}
 N 260 500 290 500 {lab=VDDP}
 N 260 600 290 600 {lab=VDDP}
-N 290 500 290 600 {lab=VDDP}
+N 290 430 290 600 {lab=VDDP}
 N 660 430 660 470 {lab=VDDP}
 N 660 500 690 500 {lab=VDDP}
 N 660 600 690 600 {lab=VDDP}
-N 690 500 690 600 {lab=VDDP}
-N -20 620 -20 740 {lab=SAE}
-N 20 620 20 710 {lab=SAEB}
+N 690 430 690 600 {lab=VDDP}
+N -20 500 -20 740 {lab=SAE}
+N 20 530 20 710 {lab=SAEB}
 N 20 620 180 620 {lab=SAEB}
-N 180 620 180 740 {lab=SAEB}
+N 180 500 180 740 {lab=SAEB}
 N 180 500 220 500 {lab=SAEB}
 N 180 740 220 740 {lab=SAEB}
 N 560 620 580 620 {lab=SAEB}
-N 580 620 580 740 {lab=SAEB}
+N 580 500 580 740 {lab=SAEB}
 N 580 500 620 500 {lab=SAEB}
 N 580 740 620 740 {lab=SAEB}
 N 260 530 260 570 {lab=RESET_STACK}
-N 260 670 260 710 {lab=R}
-N 420 670 500 670 {lab=R}
+N 260 630 260 710 {lab=R}
+N 260 670 500 670 {lab=R}
 N 420 670 420 710 {lab=R}
 N 660 530 660 570 {lab=SET_STACK}
-N 660 670 660 710 {lab=S}
-N 820 670 900 670 {lab=S}
+N 660 630 660 710 {lab=S}
+N 660 670 900 670 {lab=S}
 N 820 670 820 710 {lab=S}
-N 820 810 850 810 {lab=VSS}
+N -400 810 850 810 {lab=VSS}
 N 20 770 20 810 {lab=VSS}
 N 20 740 50 740 {lab=VSS}
 N 50 740 50 810 {lab=VSS}
@@ -120,42 +120,6 @@ N 690 740 690 810 {lab=VSS}
 N 820 770 820 810 {lab=VSS}
 N 820 740 850 740 {lab=VSS}
 N 850 740 850 810 {lab=VSS}
-N -320 -130 -120 -130 {lab=SAE}
-N -400 -130 -320 -130 {lab=SAE}
-N -320 -130 -320 280 {lab=SAE}
-N -20 500 -20 620 {lab=SAE}
-N -50 -70 -20 -70 {lab=VDDP}
-N -20 -70 380 -70 {lab=VDDP}
-N -20 50 -20 70 {lab=SN}
-N -20 30 -20 50 {lab=SN}
-N 340 0 340 50 {lab=SN}
-N 380 30 380 70 {lab=SNB}
-N 20 0 20 90 {lab=SNB}
-N 380 70 380 90 {lab=SNB}
-N -20 210 180 210 {lab=TAIL}
-N -50 430 20 430 {lab=VDDP}
-N 20 430 50 430 {lab=VDDP}
-N 50 430 260 430 {lab=VDDP}
-N 290 430 290 500 {lab=VDDP}
-N 290 430 660 430 {lab=VDDP}
-N 690 430 690 500 {lab=VDDP}
-N 20 530 20 620 {lab=SAEB}
-N 180 500 180 620 {lab=SAEB}
-N 580 500 580 620 {lab=SAEB}
-N 260 630 260 670 {lab=R}
-N 260 670 420 670 {lab=R}
-N 660 630 660 670 {lab=S}
-N 660 670 820 670 {lab=S}
-N -400 810 20 810 {lab=VSS}
-N 20 810 50 810 {lab=VSS}
-N 50 810 260 810 {lab=VSS}
-N 260 810 290 810 {lab=VSS}
-N 290 810 420 810 {lab=VSS}
-N 420 810 450 810 {lab=VSS}
-N 450 810 660 810 {lab=VSS}
-N 660 810 690 810 {lab=VSS}
-N 690 810 820 810 {lab=VSS}
-N 260 430 290 430 {lab=VDDP}
 C {iopin.sym} -220 70 2 0 {name=p1 lab=BL}
 C {iopin.sym} 580 70 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -400 -130 0 0 {name=p3 lab=SAE}
@@ -187,13 +151,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MPL2 l=0.35u w=1.5u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 1 {name=MNL1 l=0.35u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 140 0 0 {name=MNL2 l=0.35u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 280 0 0 {name=MNTAIL l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPSAE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=MNSAE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 500 0 0 {name=MPS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MPS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPSAE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=MNSAE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 500 0 0 {name=MPS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MPS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=MNS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 740 0 0 {name=MNS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 500 0 0 {name=MPR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 600 0 0 {name=MPR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 500 0 0 {name=MPR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 600 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 740 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

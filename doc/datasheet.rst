@@ -825,11 +825,7 @@ reals. Each rail follows one exponential from its last header change, towards
 V_RET (VDDA) or V_SLEEP_P (VDDP) with the sleep time constants, and towards
 VDD with the recovery time constants. Every word is lost when VDDA at wake has
 fallen below V_HOLD, and a read on a rail short of 95% of VDD, the wake
-count's sizing rule, returns unknown bits. A header charges its rail in
-saturation first, so the rail rises almost linearly, and each recovery time
-constant is fitted where the model judges the rail: the exponential from the
-rail at the header's turn-on reaches 95% of VDD when the block run's rail
-does (design failure 26). The supply current is I_SLEEP
+count's sizing rule, returns unknown bits. The supply current is I_SLEEP
 asleep, I_ACTIVE in a cycle with an access and I_IDLE otherwise.
 
 The model bench (``benches/model.py``) feeds the model from block simulations

@@ -5,15 +5,14 @@
 .subckt control CLK CS READY WE ISO CLKI PRE_N WLEN WDE SAE VDDP VSS
 
 * clock buffer
-* x8: 17 registers and the wire; the address and request registers take the pin
+* x8: 22 registers and the wire
 Xclock        CLKI      CLK       VDDP VSS sg13g2_buf_8
 * estimated clock wire across the periphery
 Xwireclock    CLKI      VSS       cparasitic C=20f
 
 * late clock
-* The wordline enable rises only after this copy of CLKI, so the address and
-* request registers, clocked from the pin ahead of CLKI, have settled and the
-* previous row cannot glitch.
+* The wordline enable rises only after this copy of CLKI, so the address
+* registers have settled and the previous row cannot glitch.
 * x1 buffers: delay, not drive
 Xlate1        CLKLATE1  CLKI      VDDP VSS sg13g2_buf_1
 Xlate2        CLKLATE   CLKLATE1  VDDP VSS sg13g2_buf_1
@@ -29,17 +28,15 @@ Xprecharge2   PRE_N     PRECHARGE VDDP VSS sg13g2_inv_8
 * request registers
 * minimum gates: one register input each
 Xrequest      REQUEST   CS        READY   VDDP VSS sg13g2_and2_1
-* on the pin clock, so SELECT settles before CLKLATE rises
-Xselect       REQUEST   CLK       SELECT  VDDP VSS in_flop
+Xselect       REQUEST   CLKI      SELECT  VDDP VSS in_flop
 Xwrite        WE        CLKI      WRITE   VDDP VSS in_flop
 Xread         READ      WRITE     VDDP VSS sg13g2_inv_1
 
 * wordline enable
-* latest input on A, next to the output
-Xenable1      ENABLE_N  CLKLATE   SELECT  CLKI    VDDP VSS sg13g2_nand3_1
-* x2 NOR2 drives WLEN itself: 4 predecode gates, the write and sense gates and
-* the delay chain, two stages fewer than a NOR2 and buffer
-Xenable2      WLEN      ISO       ENABLE_N VDDP VSS sg13g2_nor2_2
+Xenable1      ENABLE_N  CLKI      CLKLATE SELECT  VDDP VSS sg13g2_nand3_1
+Xenable2      ENABLE    ENABLE_N  ISO     VDDP VSS sg13g2_nor2_1
+* x4: WLEN drives 4 predecode gates, the write and sense gates and the delay chain
+Xenable3      WLEN      ENABLE    VDDP VSS sg13g2_buf_4
 
 * write enable
 Xwriteenable1 WRITE_N   WLEN      WRITE   VDDP VSS sg13g2_nand2_1

@@ -2,14 +2,13 @@
 *  decoder.sp    row decoder with wordline drivers
 * ============================================================================
 
-.subckt decoder CLK A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS
+.subckt decoder CLKI A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS
 
 * address registers
-* on the pin clock, so the predecode settles well before WLEN
-Xregister0  A0      CLK     ADDRESS0  VDDP VSS in_flop
-Xregister1  A1      CLK     ADDRESS1  VDDP VSS in_flop
-Xregister2  A2      CLK     ADDRESS2  VDDP VSS in_flop
-Xregister3  A3      CLK     ADDRESS3  VDDP VSS in_flop
+Xregister0  A0      CLKI    ADDRESS0  VDDP VSS in_flop
+Xregister1  A1      CLKI    ADDRESS1  VDDP VSS in_flop
+Xregister2  A2      CLKI    ADDRESS2  VDDP VSS in_flop
+Xregister3  A3      CLKI    ADDRESS3  VDDP VSS in_flop
 
 * complements
 * minimum gates: each drives four predecode inputs

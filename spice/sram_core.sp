@@ -25,7 +25,7 @@ Xcvddp VDDP VSS cparasitic C=150f
 
 Xcontrol CLK CS READY WE ISO CLKI PRE_N WLEN WDE SAE VDDP VSS control
 
-Xdecoder CLK A0 A1 A2 A3 WLEN
+Xdecoder CLKI A0 A1 A2 A3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDP VSS decoder
 

@@ -17,11 +17,10 @@ Xseq_clk  CLK_SEQ CLK VDDC VSS sg13g2_buf_1
 Xseq      CLK_SEQ RST_N SLEEP SLP_A SLP_P SEQ_ISO READY VDDC VSS tyrsleep_seq
 
 * ISO buffer: 16 wordline clamps, 16 output latches, the isolation gates and
-* 30 fF of wire, about 0.18 pF in all with the x2 output NOR2s and the 2 um
-* latch stacks. ISO changes a cycle before it is needed, so an x2 buffer
-* (about 1.2 ns edge at ss) is enough and leaks half of an x4. It serves the
-* isolation, not the sequencer, so it sits on VDD and counts in the sleep
-* current.
+* 30 fF of wire, about 0.14 pF in all. ISO changes a cycle before it is
+* needed, so an x2 buffer (0.9 ns edge at ss) is enough and leaks half of an
+* x4. It serves the isolation, not the sequencer, so it sits on VDD and counts
+* in the sleep current.
 Xseq_iso  ISO SEQ_ISO VDD VSS sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
@@ -44,7 +43,6 @@ Xcore VDD VSS CLK CS READY WE A0 A1 A2 A3
 * reason. The gates sit on VDD, so their leakage counts in the sleep current.
 Xiso_inv ISO_N ISO ISO VDD VSS sg13g2_nor2_1
 
-* minimum NAND2: Q_CORE drives its input through a stack of three
 Xiso_nand0  QN0  Q_CORE0  ISO_N VDD VSS sg13g2_nand2_1
 Xiso_nand1  QN1  Q_CORE1  ISO_N VDD VSS sg13g2_nand2_1
 Xiso_nand2  QN2  Q_CORE2  ISO_N VDD VSS sg13g2_nand2_1
@@ -62,22 +60,21 @@ Xiso_nand13 QN13 Q_CORE13 ISO_N VDD VSS sg13g2_nand2_1
 Xiso_nand14 QN14 Q_CORE14 ISO_N VDD VSS sg13g2_nand2_1
 Xiso_nand15 QN15 Q_CORE15 ISO_N VDD VSS sg13g2_nand2_1
 
-* x2 NOR2: Q drives 10 fF and a gate; QN on the input next to the output
-Xiso_out0  Q0  ISO QN0 VDD VSS sg13g2_nor2_2
-Xiso_out1  Q1  ISO QN1 VDD VSS sg13g2_nor2_2
-Xiso_out2  Q2  ISO QN2 VDD VSS sg13g2_nor2_2
-Xiso_out3  Q3  ISO QN3 VDD VSS sg13g2_nor2_2
-Xiso_out4  Q4  ISO QN4 VDD VSS sg13g2_nor2_2
-Xiso_out5  Q5  ISO QN5 VDD VSS sg13g2_nor2_2
-Xiso_out6  Q6  ISO QN6 VDD VSS sg13g2_nor2_2
-Xiso_out7  Q7  ISO QN7 VDD VSS sg13g2_nor2_2
-Xiso_out8  Q8  ISO QN8 VDD VSS sg13g2_nor2_2
-Xiso_out9  Q9  ISO QN9 VDD VSS sg13g2_nor2_2
-Xiso_out10 Q10 ISO QN10 VDD VSS sg13g2_nor2_2
-Xiso_out11 Q11 ISO QN11 VDD VSS sg13g2_nor2_2
-Xiso_out12 Q12 ISO QN12 VDD VSS sg13g2_nor2_2
-Xiso_out13 Q13 ISO QN13 VDD VSS sg13g2_nor2_2
-Xiso_out14 Q14 ISO QN14 VDD VSS sg13g2_nor2_2
-Xiso_out15 Q15 ISO QN15 VDD VSS sg13g2_nor2_2
+Xiso_out0  Q0  QN0 ISO VDD VSS sg13g2_nor2_1
+Xiso_out1  Q1  QN1 ISO VDD VSS sg13g2_nor2_1
+Xiso_out2  Q2  QN2 ISO VDD VSS sg13g2_nor2_1
+Xiso_out3  Q3  QN3 ISO VDD VSS sg13g2_nor2_1
+Xiso_out4  Q4  QN4 ISO VDD VSS sg13g2_nor2_1
+Xiso_out5  Q5  QN5 ISO VDD VSS sg13g2_nor2_1
+Xiso_out6  Q6  QN6 ISO VDD VSS sg13g2_nor2_1
+Xiso_out7  Q7  QN7 ISO VDD VSS sg13g2_nor2_1
+Xiso_out8  Q8  QN8 ISO VDD VSS sg13g2_nor2_1
+Xiso_out9  Q9  QN9 ISO VDD VSS sg13g2_nor2_1
+Xiso_out10 Q10 QN10 ISO VDD VSS sg13g2_nor2_1
+Xiso_out11 Q11 QN11 ISO VDD VSS sg13g2_nor2_1
+Xiso_out12 Q12 QN12 ISO VDD VSS sg13g2_nor2_1
+Xiso_out13 Q13 QN13 ISO VDD VSS sg13g2_nor2_1
+Xiso_out14 Q14 QN14 ISO VDD VSS sg13g2_nor2_1
+Xiso_out15 Q15 QN15 ISO VDD VSS sg13g2_nor2_1
 
 .ends tyrsleepram

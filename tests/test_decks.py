@@ -47,21 +47,6 @@ def test_rw_runs_the_short_read_only_away_from_its_corners_temperature(corner, t
     assert rw.hot_access_only(corner, temperature) is hot
 
 
-def test_segments_time_each_read_on_its_own_wordline_and_toggling_bits():
-    low, high = [0] * s.BITS, [1] * s.BITS
-    reads = [(10e-9, high, True), (20e-9, high, True), (30e-9, low, True)]
-    lines = s.segment_checks(reads, [3, 3, 15]).splitlines()
-    assert f"meas tran wlrise0 when {s.wordline_probe(3)}=$&vhalf rise=1 td=1.0000e-08" in lines
-    assert f"meas tran wlrise2 when {s.wordline_probe(15)}=$&vhalf rise=1 td=3.0000e-08" in lines
-    assert "meas tran saerise1 when v(xmacro.xcore.sae)=$&vhalf rise=1 td=2.0000e-08" in lines
-    # the second read leaves Q where the first put it, so it times no SAE-to-Q segment
-    assert sum(line.startswith("if a0_") for line in lines) == s.BITS
-    assert not any(line.startswith("if a1_") for line in lines)
-    assert sum(line.startswith("if a2_") for line in lines) == s.BITS
-    assert lines[-3:] == ['echo "clk_wl_ns = $&clk_wl_ns"', 'echo "wl_sae_ns = $&wl_sae_ns"',
-                          'echo "sae_q_ns = $&sae_q_ns"']
-
-
 def test_wake_timeline_reads_the_words_asked_for_at_its_period():
     words = list(range(s.WORDS))
     timeline, request, ready, edges = gen_decks.wake_timeline(words, period=gen_decks.RW_PERIOD)
