@@ -212,20 +212,19 @@ edge. ISO rises one edge before the headers turn off and falls N_WAKE edges
 after they turn on, so no wordline can rise while VDDA or VDDP is low. A SLEEP
 request withdrawn in DRAIN or ISOLATE turns back without turning a header off,
 and a header is never off while ISO is 0. N_WAKE is sized from the slowest
-recovery of VDDA and VDDP over the corners. In CI-4 the slowest is VDDP at
-ss, with a time constant of 3.387 ns in the model bench's block
-simulation (VDDA is slowest at fs, with 2.85 ns), so it is within 5% of
-VDD about 10 ns after HDRP turns on. N_WAKE = 2 leaves the second cycle for a
-full precharge of the bitlines, and VDDA stands at 100.1% of VDD where
-READY rises at ss (row ``wake_rail_ready``, CI-4).
+recovery of VDDA and VDDP over the corners. In CI-8 the slowest is VDDA at
+fs, which reaches 95% of VDD 5.21 ns after SLP_A falls in the model bench's
+macro wake (VDDP is slowest at ss, with 4.08 ns). N_WAKE = 2 leaves the
+second cycle for a full precharge of the bitlines, and VDDA stands at 100.1%
+of VDD where READY rises at ss (row ``wake_rail_ready``, CI-8).
 
 SLEEP comes from a register of the chip on CLK, so it changes a clock to
 output after a rising edge and is sampled one period later. From that change
 the wake takes N_WAKE + 2 periods, less the clock to output, plus the read
 access: one period to the sampling edge, N_WAKE periods in WAKE and one more
 to the first accepted edge. With T the CLK period, the wake time at ss is
-4T - 0.3 ns + 3.66 ns in CI-4, which is 83.36 ns at
-50 MHz. It meets the specification's 100 ns for T up to 24.16 ns, so the
+4T - 0.3 ns + 3.76 ns in CI-8, which is 83.46 ns at
+50 MHz. It meets the specification's 100 ns for T up to 24.13 ns, so the
 lowest CLK frequency for the wake limit is 41.4 MHz. A slower clock leaves
 the rails more time, so only the counted periods grow.
 
@@ -245,13 +244,14 @@ the registers lose their state and the output latches are cleared.
 4.1 Run and netlists
 --------------------
 
-Every figure in this section and the following ones comes from CI-4 unless it
-names another run. CI-4 is ``.ci/run`` on a clean clone of commit ac9576b
+Every figure in this section and the following ones comes from CI-8 unless it
+names another run. CI-8 is ``.ci/run`` on a clean clone of commit 0193d03
 with an empty HOME and a copy of the shared folder beside it, on 8 cores. It
-took 44 minutes 33 seconds of wall time and 325 CPU-minutes. The array's
-configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with the one
-failed row, ``critical_current_on_clamp`` at ss, in ``signoff/pending``. The netlist behind each bench is given in
-the following table.
+took 67 minutes 24 seconds of wall time and 463 CPU-minutes. The array's configuration
+ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with the two failed rows,
+``critical_current_on_clamp`` and ``critical_current_on_clamp_worst`` at ss,
+in ``signoff/pending``. The netlist behind each bench is given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +293,7 @@ corner.
 
    * - Row
      - Limit
-     - CI-4
+     - CI-8
      - Worst at
      - Netlist
    * - ``checkerboard``, wrong bits of a checkerboard and its inverse
@@ -303,17 +303,17 @@ corner.
      - extracted array
    * - ``read_access``, clock edge to last correct Q
      - at most 6 ns
-     - 3.630 ns
+     - 3.725 ns
      - ss, -40 C
      - extracted array
    * - ``read_access_hot``, the same at 105 C
      - at most 6 ns
-     - 4.156 ns
+     - 4.265 ns
      - ss, 105 C
      - extracted array
    * - ``unselected_wordline``, highest unselected wordline
      - at most 10% of VDD
-     - 4.65%
+     - 4.66%
      - ff
      - extracted array
    * - ``sense_split``, smallest bitline split at SAE
@@ -323,7 +323,7 @@ corner.
      - extracted array
    * - ``active_current``, 50 MHz, 1.2 V, VDD and VDDC
      - at most 150 uA
-     - 99.74 uA
+     - 100.33 uA
      - tt
      - extracted array
    * - ``active_reads``, wrong bits on the reads of that run
@@ -349,7 +349,9 @@ corner.
 
 The checkerboard is written and read at 100 MHz, inside the shortest CLK
 period of the timing table (Section 4.7), and the access and split rows come
-from its reads. The hot access comes from a shorter run of the same bench,
+from its reads. The read access is 0.095 ns longer than with an inverter at
+each output, because the output isolation now ends in a NOR2 with ISO
+(design failure 25). The hot access comes from a shorter run of the same bench,
 which reads the two end words in both polarities so that every Q bit moves
 in every read and the read cell sits at either end of every bitline. The
 unselected wordlines rise to about 4 to 5% of VDD on the extracted array,
@@ -371,7 +373,7 @@ the extracted array.
 
    * - Row
      - Limit
-     - CI-4
+     - CI-8
      - Worst at
    * - ``function_tt``, ``function``, wrong bits after sleep and wake
      - 0
@@ -379,11 +381,11 @@ the extracted array.
      - all five
    * - ``sleep_current``, 1.32 V, 105 C, isolation and its driver included
      - at most 1.5 uA
-     - 0.8528 uA
+     - 0.7136 uA
      - ff
    * - ``sleep_current_clocked``, the same with CLK running
      - at most 1.5 uA
-     - 0.8530 uA, VDDC 9.76 uA
+     - 0.7139 uA, VDDC 9.76 uA
      - ff
    * - VDDC current in sleep, CLK held (``sleep`` bench, ``vddc_current_ua``)
      - none
@@ -391,15 +393,15 @@ the extracted array.
      - ff
    * - ``wake_time``, wake request to first correct read
      - at most 100 ns
-     - 83.36 ns
+     - 83.46 ns
      - ss
    * - ``output_cleared``, highest Q from READY to the first read
      - at most 10% of VDD
-     - 0.0046%
-     - ff
+     - 0.051%
+     - fs
    * - ``wake_rail_held``, VDDA at the request against the start
      - at most 10 mV
-     - 0.0170 mV
+     - 0.0169 mV
      - tt
    * - ``wake_rail_ready``, VDDA where READY rises
      - at least 95% of VDD
@@ -411,11 +413,11 @@ the extracted array.
      - ss
    * - ``rail_drop_retention``, VDD less VDDA at the wake request
      - at least 0.3 V
-     - 0.3951 V
-     - tt
+     - 0.3978 V
+     - ss
    * - ``rail_drop_wake``, the same in the wake bench
      - at least 0.3 V
-     - 0.4129 V
+     - 0.3978 V
      - ss
 
 The wake request is the falling edge of SLEEP, launched 0.3 ns after a rising
@@ -441,10 +443,16 @@ that the wake run writes to ``wake_waves.txt`` in its folder.
 4.4 Retention rail at every corner
 ----------------------------------
 
-The retention rail V_ret at each corner's own supply and temperature is given
-in the following table. The sleep bench holds the extracted array with the
-whole macro, and the icrit bench the schematic array with its nominal devices
-and the bitline periphery.
+The clamp's two diodes are 1/4 um NMOS. A long channel makes the clamp's
+current at a given drop fall faster with temperature, so the rail rises at -40
+C, where the margin on its clamp is smallest, and falls at 105 C, where it
+lowers the sleep current (design failure 24). The rail, both critical
+currents, the critical time and the sleep current at each corner are given in
+the following table from CI-8. The rail, the held-rail critical current and
+the critical time are taken at each corner's own supply and temperature, the
+critical current on the clamp at 1.08 V (its row's supply). The sleep bench
+holds the extracted array with the whole macro, and the icrit bench the
+schematic array with its nominal devices and the bitline periphery.
 
 .. list-table::
    :header-rows: 1
@@ -453,36 +461,54 @@ and the bitline periphery.
      - V_ret, sleep bench (V)
      - V_ret, icrit bench (V)
      - VDD less V_ret, ``retention_drop`` (V)
-     - Critical current, nominal cell (nA)
+     - Critical current, rail held (nA)
+     - Critical current on the clamp at 1.08 V, nominal / worst sample (nA)
+     - Critical time, rail on its clamp (ns)
+     - Sleep current (uA)
    * - tt, 1.20 V, 27 C
-     - 0.8049
-     - 0.8040
-     - 0.3960
-     - 2810
+     - 0.7958
+     - 0.7949
+     - 0.4051
+     - 2697
+     - 147 / 124
+     - 0.899
+     - 0.00758
    * - ss, 1.08 V, -40 C
-     - 0.6671
-     - 0.6631
-     - 0.4169
-     - 800
+     - 0.6822
+     - 0.6784
+     - 0.4016
+     - 928
+     - 10.7 / 7.75
+     - 16.5
+     - 0.000397
    * - ff, 1.32 V, 105 C
-     - 0.7791
-     - 0.7789
-     - 0.5411
-     - 3044
+     - 0.6824
+     - 0.6821
+     - 0.6379
+     - 2069
+     - 352 / 291
+     - 0.883
+     - 0.714
    * - sf, 1.08 V, -40 C
-     - 0.6539
-     - 0.6483
-     - 0.4317
-     - 1611
+     - 0.6637
+     - 0.6582
+     - 0.4218
+     - 1723
+     - 62 / 66.5
+     - 2.18
+     - 0.00142
    * - fs, 1.08 V, 105 C
-     - 0.6370
-     - 0.6370
-     - 0.4430
-     - 918
+     - 0.5827
+     - 0.5826
+     - 0.4974
+     - 621
+     - 226 / 190
+     - 2.8
+     - 0.179
 
 The sleep bench's rail (row ``sleep_rail``) is shown over the corners in the
 following figure, made by ``python3 doc/plot_datasheet.py RUN --only vret``
-from the ``spec/values.csv`` of CI-4.
+from the ``spec/values.csv`` of CI-8.
 
 .. image:: vret_corners.png
    :alt: retention rail in sleep at the five corners
@@ -505,53 +531,54 @@ peaks lie within 0.002% of a 1,000-point sweep, and within 0.004% of the
 figures that the whole array deck gave on the same samples.
 
 The critical current over the 100 fixed-seed mismatch samples of each corner
-is given in the following table, at 1.08 V, on the schematic. The rail moves
-with the mismatch of the clamp and of every cell of the array. The limit is
-at least 50 nA on every sample.
+is given in the following table, at 1.08 V, on the schematic, from CI-8.
+The rail moves with the mismatch of the clamp and of every cell of the
+array. The limit is at least 50 nA on every sample.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Rail over the samples (V)
-     - Smallest (nA)
+     - Smallest (nA, sample)
      - Mean (nA)
      - Sigma (nA)
      - Largest (nA)
    * - tt
-     - 0.693 to 0.717
-     - 1474
-     - 1687
-     - 96
-     - 2053
+     - 0.689 to 0.702
+     - 1389 (68)
+     - 1597
+     - 87
+     - 1907
    * - ss
-     - 0.655 to 0.673
-     - 628
-     - 804
-     - 72
-     - 1077
+     - 0.674 to 0.683
+     - 739 (68)
+     - 932
+     - 74
+     - 1190
    * - ff
-     - 0.570 to 0.594
-     - 1101
-     - 1251
-     - 70
-     - 1522
+     - 0.482 to 0.496
+     - 571 (68)
+     - 684
+     - 45
+     - 851
    * - sf
-     - 0.639 to 0.659
-     - 1096
-     - 1606
-     - 113
-     - 2001
+     - 0.653 to 0.663
+     - 1317 (22)
+     - 1720
+     - 105
+     - 2077
    * - fs
-     - 0.619 to 0.643
-     - 754
-     - 876
-     - 60
-     - 1101
+     - 0.568 to 0.582
+     - 478 (68)
+     - 576
+     - 43
+     - 731
 
-The smallest sample, 628 nA (ss, sample 68), is 12.6 times the limit. The
-samples are shown in the following figure, made by ``python3
-doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-4.
+The smallest sample, 478 nA (fs, sample 68), is 9.6 times the limit and over the 100 nA
+that the design keeps for its stretch figures. The samples are shown in the
+following figure, made by ``python3 doc/plot_datasheet.py RUN --only icrit``
+from the ``spec/values.csv`` of CI-8.
 
 .. image:: icrit_distribution.png
    :alt: critical current of 100 mismatch samples at each corner with the 50 nA limit
@@ -559,54 +586,93 @@ doc/plot_datasheet.py RUN --only icrit`` from the ``spec/values.csv`` of CI-4.
 The critical current above is taken with VDDA held where the clamp sets it.
 In sleep, VDDA is fed only by the clamp and the off HDRA, which carry the
 array's leakage, so a current drawn from a cell's high node also pulls the
-rail down through its pull-up. The bench ``icrit_clamp`` pulls the nominal
-cell's high node down in the whole sleeping array, with VDDA left on its
-clamp, header and array, and takes the largest current before the cell flips
+rail down through its pull-up. The bench ``icrit_clamp`` pulls the cell's
+high node down in the whole sleeping array, with VDDA left on its clamp,
+header and array, and takes the largest current before the cell flips
 (``dsm.branch_peak``, a spline through a 5 mV sweep and Newton iteration on
-its slope). The figures at 1.08 V from CI-4 are given in the following table.
+its slope). It does so for the nominal devices and for the binding run's
+worst sample at the corner, which it draws again from the mismatch sections
+with the sample's seed, as sign-off drew it. The same sample on the held
+rail gives back the binding row's smallest figure at every corner in CI-8,
+which shows that the draw is the same. The figures at 1.08 V are given in
+the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Rail (V)
-     - On the clamp (nA)
-     - Rail at the peak (V)
+     - Nominal cell (nA)
+     - Rail at its peak (V)
+     - Worst sample
+     - Worst sample (nA)
+     - Rail at its peak (V)
    * - tt, 27 C
-     - 0.7103
-     - 190.8
-     - 0.469
+     - 0.7014
+     - 146.6
+     - 0.452
+     - 68
+     - 123.6
+     - 0.464
    * - ss, -40 C
-     - 0.6631
-     - 8.37
-     - 0.439
+     - 0.6784
+     - 10.7
+     - 0.446
+     - 68
+     - 7.753
+     - 0.460
    * - ff, 105 C
-     - 0.5890
-     - 694.5
-     - 0.490
+     - 0.4990
+     - 351.6
+     - 0.410
+     - 68
+     - 291
+     - 0.415
    * - sf, -40 C
-     - 0.6483
-     - 60.4
-     - 0.400
+     - 0.6582
+     - 62.01
+     - 0.401
+     - 22
+     - 66.5
+     - 0.397
    * - fs, 105 C
-     - 0.6370
-     - 385.9
-     - 0.528
+     - 0.5826
+     - 225.6
+     - 0.477
+     - 68
+     - 189.7
+     - 0.485
 
 The two figures cover different disturbances. A DC current drawn from a cell
 needs the rail's DC strength, which at -40 C is only the array's leakage of
-tens of picoamperes through the clamp, so at ss the cell gives way at
-8.37 nA, under the 50 nA of the project row ``critical_current_on_clamp``.
-A pulse whose charge is small against that of the rail's capacitance is
-carried by the capacitance, and the held-rail figure applies to it. The row
-is missed at ss and stands in ``signoff/pending``; design failure 22 gives
-the attempts at a rail with DC strength.
+tens of picoamperes through the clamp, so at ss the nominal cell gives way at
+10.7 nA and the worst sample at 7.75 nA, under the 50 nA of the
+project rows ``critical_current_on_clamp`` and
+``critical_current_on_clamp_worst``. Both rows are missed at ss and stand in
+``signoff/pending``; design failures 22 and 24 give the attempts. A pulse
+whose charge is small against that of the rail's capacitance is carried by
+the capacitance, and the held-rail figure and the critical time apply to it.
+
+The nominal critical currents and the critical time at tt against the rail are
+shown in the following figure, with the rail that each corner's clamp sets at
+its own supply marked. The rail was moved by the supply, from 0.96 to 1.32 V,
+in runs of the icrit, icrit_clamp and tcrit benches made by ``make margin`` on
+the code of commit ec24710 before its Newton-step option for the on-clamp
+sweep was added, which changes no converged figure, with the same clamp, cell
+and array as CI-8. The figure was drawn by ``python3 doc/plot_datasheet.py RUN
+--only margin --sweep build/signoff/margin`` with the corner rails of CI-8. As
+the rail falls, the held-rail critical current falls from 3956 to 871 nA and
+the one on the clamp from 470 to 67 nA, while the critical time rises from
+0.640 to 3.03 ns. It crosses 1 ns at a rail of about 0.77 V, below the 0.795 V
+that the clamp sets at tt, 1.20 V.
+
+.. image:: margin_rail.png
+   :alt: critical current held and on the clamp, and critical time, against the rail at tt
 
 The N-curves of the nominal cell at each corner's own supply are shown in the
 following figure. It was made by ``python3 doc/plot_ncurve.py doc/ncurve.png
 CORNER=FOLDER ...`` from the ``ncurve.txt`` and ``command.log`` that each
-nominal icrit run left in its folder, in a CI run of commit 8cd9060 on the
-same cell and rail.
+nominal icrit run left in its folder in CI-8.
 
 .. image:: ncurve.png
    :alt: N-curves of the nominal cell on the retention rail at the five corners
@@ -618,7 +684,7 @@ capacitance and its neighbours held at their sleeping voltages, from 0.15 of
 the rail below VSS to 0.99 of it. The pulse then runs into the same cell
 inside the whole sleeping extracted array, with VDDA on its clamp and HDRA,
 so that the charge which the pull-up draws after the pulse comes from the
-rail. The figures of both runs are given in the following table from CI-4.
+rail. The figures of both runs are given in the following table from CI-8.
 
 .. list-table::
    :header-rows: 1
@@ -629,38 +695,38 @@ rail. The figures of both runs are given in the following table from CI-4.
      - Critical time, rail on its clamp (ns)
      - Critical time, rail held (ns)
    * - tt, 1.20 V, 27 C
-     - 0.8049
-     - 2822
-     - 0.866
-     - 0.869
+     - 0.7958
+     - 2709
+     - 0.8989
+     - 0.9021
    * - ss, 1.08 V, -40 C
-     - 0.6671
-     - 832
-     - 26.04
-     - 44.98
+     - 0.6822
+     - 961
+     - 16.55
+     - 24.1
    * - ff, 1.32 V, 105 C
-     - 0.7789
-     - 3045
-     - 0.666
-     - 0.668
+     - 0.6821
+     - 2070
+     - 0.8831
+     - 0.8854
    * - sf, 1.08 V, -40 C
-     - 0.6539
-     - 1674
-     - 2.464
-     - 2.510
+     - 0.6636
+     - 1787
+     - 2.182
+     - 2.215
    * - fs, 1.08 V, 105 C
-     - 0.6370
-     - 918
-     - 1.983
-     - 1.992
+     - 0.5827
+     - 621
+     - 2.799
+     - 2.813
 
-At tt the critical time is 0.866 ns on the clamp (row
-``critical_time_stretch``, and ``critical_time_clamp`` at every corner),
-against 0.560 ns for the schematic cell, and misses the 1 ns stretch goal.
-At the cold corners the held rail overstates it, most at ss, where the
-held source feeds the slow creep of Q after the pulse (design failures 18
-and 23). The critical time has no mismatch distribution, because the
-separatrix is traced on nominal devices.
+At tt the critical time is 0.899 ns on the clamp (row
+``critical_time_stretch``, and ``critical_time_clamp`` at every corner) and
+misses the 1 ns stretch goal (design failure 24). At the cold corners the
+held rail overstates it, most at ss, where the held source feeds the slow
+creep of Q after the pulse (design failures 18 and 23). The critical time has
+no mismatch distribution, because the separatrix is traced on nominal
+devices.
 
 4.6 Planted faults
 ------------------
@@ -668,7 +734,7 @@ separatrix is traced on nominal devices.
 Each planted fault is a deliberate test patch in ``tests/faults/``, which
 ``signoff run`` applies to a copy of the project. The faults are listed in the
 following table with the row that caught each, the figure under the fault and
-the run time, from CI-4.
+the run time, from CI-8.
 
 .. list-table::
    :header-rows: 1
@@ -679,25 +745,29 @@ the run time, from CI-4.
      - Run time
    * - One clamp diode shorted (``clamp_diode_shorted.patch``)
      - ``retention_drop``
-     - 0.215 V at tt, all five corners under 0.3 V
-     - 35 s
+     - 0.220 V at tt, four of five corners under 0.3 V (0.345 V at ff)
+     - 38 s
    * - The same patch on the model bench (``clamp_diode_shorted_model``)
      - ``model_rail_drop``
-     - 0.215 V at tt, model V_RET 0.985 V against 0.804 V
-     - 252 s
+     - 0.220 V at tt
+     - 364 s
    * - The model's read three times slower (``model_access_slow.patch``)
      - ``wake_uncounted_agreement_tt``
-     - 191.8% at tt
-     - 278 s
+     - 192.1% at tt
+     - 333 s
+   * - The model's VDDA recovery twice as slow (``model_rail_slow.patch``)
+     - ``vdda_recovery_agreement_tt``
+     - 78.3% at tt
+     - 338 s
    * - HDRA at a tenth of its width (``header_array_narrow.patch``)
      - ``wake_rail_recovery``
-     - 88.9% at ss
-     - 346 s
+     - 89.6% at ss
+     - 465 s
    * - One bitline contact left out of the cell
        (``array_bitline_contact.patch``)
      - LVS of ``signoff/array.toml``
      - LVS mismatch
-     - 4 s
+     - 6 s
    * - ISO released one edge before the wake count ends
        (``seq_iso_early.patch``)
      - ``sequencer_bench``
@@ -705,8 +775,11 @@ the run time, from CI-4.
      - under 1 s
 
 Under the slow-access fault the specification's ``model_wake_agreement``
-still reads 5.98% at tt, inside its 20%, which is why the uncounted
-part has a row of its own.
+still read 5.98% at tt in CI-4, inside its 20%, which is why the uncounted
+part has a row of its own (sign-off reports only the row that catches a
+fault). With the clamp's 1/4 um diodes one diode drop at
+ff, 1.32 V, 105 C is 0.345 V, so the shorted-clamp fault is caught at the
+other four corners.
 
 4.7 Timing at the slow corner
 -----------------------------
@@ -722,7 +795,11 @@ edge at which it may leave it, so a negative figure means that the input may
 change that long after (setup) or before (hold) the edge. The resolution is
 50 ps at -40 C and 100 ps at 105 C. These runs were made outside CI on the
 code of commit 72065e3, the -40 C figures before the operating-point settings
-of design failure 17 were added, which change no figure of a transient.
+of design failure 17 were added, which change no figure of a transient. They
+were not run again after the read path of commit 95d3068, which clocks the
+address and request registers from the CLK pin ahead of the internal clock
+and shortens the read (Section 4.2), so the setup and hold of A and CS and the
+CLK figures below describe the earlier macro.
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +902,11 @@ reals. Each rail follows one exponential from its last header change, towards
 V_RET (VDDA) or V_SLEEP_P (VDDP) with the sleep time constants, and towards
 VDD with the recovery time constants. Every word is lost when VDDA at wake has
 fallen below V_HOLD, and a read on a rail short of 95% of VDD, the wake
-count's sizing rule, returns unknown bits. The supply current is I_SLEEP
+count's sizing rule, returns unknown bits. A header charges its rail in
+saturation first, so the rail rises almost linearly, and each recovery time
+constant is fitted where the model judges the rail: the exponential from the
+rail at the header's turn-on reaches 95% of VDD when the block run's rail
+does (design failure 26). The supply current is I_SLEEP
 asleep, I_ACTIVE in a cycle with an access and I_IDLE otherwise.
 
 The model bench (``benches/model.py``) feeds the model from block simulations
@@ -854,7 +935,7 @@ compared with. They are listed in the following table.
      - the macro awake with a write and a read that toggles all 16 Q bits;
        I_IDLE before the first edge, with CLK stopped
 
-The parameters from CI-4 are listed in the following table. Times are in ns
+The parameters from CI-8 are listed in the following table. Times are in ns
 (TAU_SLEEP_A in us), currents in uA.
 
 .. list-table::
@@ -872,66 +953,66 @@ The parameters from CI-4 are listed in the following table. Times are in ns
      - I_IDLE
      - I_ACTIVE
    * - tt
-     - 0.8040
+     - 0.7949
      - 0.4193
-     - 2.024
-     - 2.418
-     - 60.42
+     - 1.514
+     - 1.084
+     - 62.67
      - 37.17
-     - 2.496
-     - 0.007989
-     - 0.1276
-     - 99.70
+     - 2.557
+     - 0.00758
+     - 0.1277
+     - 100.34
    * - ss
-     - 0.6631
+     - 0.6784
      - 0.5407
-     - 2.592
-     - 3.387
-     - 1637
+     - 2.072
+     - 1.492
+     - 1521
      - 55.47
-     - 3.634
-     - 0.0003715
-     - 0.01065
-     - 84.53
+     - 3.738
+     - 0.0003974
+     - 0.01016
+     - 85.22
    * - ff
-     - 0.7789
+     - 0.6821
      - 0.2868
-     - 1.792
-     - 2.051
-     - 0.581
+     - 1.478
+     - 0.899
+     - 0.7134
      - 29.48
-     - 2.059
-     - 0.8527
-     - 4.244
-     - 123.88
+     - 2.094
+     - 0.7136
+     - 4.24
+     - 124.62
    * - sf
-     - 0.6483
+     - 0.6582
      - 0.5034
-     - 2.140
-     - 2.973
-     - 506.4
+     - 1.736
+     - 1.330
+     - 484.3
      - 48.31
-     - 2.874
-     - 0.001443
-     - 0.0309
-     - 87.63
+     - 2.931
+     - 0.001422
+     - 0.03083
+     - 88.16
    * - fs
-     - 0.6370
+     - 0.5826
      - 0.4010
-     - 2.850
-     - 3.011
-     - 1.678
+     - 2.278
+     - 1.354
+     - 1.91
      - 44.23
-     - 3.358
-     - 0.1913
-     - 0.7678
-     - 90.89
+     - 3.446
+     - 0.1793
+     - 0.7764
+     - 91.55
 
 V_HOLD comes from 100 draws in one deck with one seed, not from the 100 seeds
 of the ``critical_current`` row, so it is the same kind of figure but not the
 same samples. The parameter sets are written to the generated file
 ``rtl/tyrsleepram_corners.svh`` by ``rtl/gen_corners.py`` from the run folders
-of CI-4, so that a chip simulation picks a corner without ngspice, for example
+of CI-8, so that a chip simulation picks a corner without ngspice, for example
 ``tyrsleepram_model #(`TYRSLEEPRAM_SS) ram (...)``.
 
 The model is compared with a transistor wake on the wake bench's timing,
@@ -952,41 +1033,86 @@ counted, beside the specification's ``model_wake_agreement`` (at most 20%).
      - ``wake_uncounted_agreement`` (%)
      - ``ready_rail_agreement`` (%)
    * - tt
-     - 82.196 / 82.265
-     - 0.084
-     - 2.496 / 2.565
-     - 2.71
+     - 82.257 / 82.327
+     - 0.085
+     - 2.557 / 2.627
+     - 2.65
      - 0.116
    * - ss
-     - 83.334 / 83.428
-     - 0.112
-     - 3.634 / 3.728
-     - 2.51
+     - 83.438 / 83.543
+     - 0.126
+     - 3.738 / 3.843
+     - 2.74
      - 0.129
    * - ff
-     - 81.759 / 81.803
-     - 0.053
-     - 2.059 / 2.103
-     - 2.07
+     - 81.794 / 81.836
+     - 0.051
+     - 2.094 / 2.136
+     - 1.97
      - 0.067
    * - sf
-     - 82.574 / 82.636
-     - 0.075
-     - 2.874 / 2.936
-     - 2.10
+     - 82.631 / 82.691
+     - 0.073
+     - 2.931 / 2.991
+     - 2.01
      - 0.132
    * - fs
-     - 83.059 / 83.123
-     - 0.077
-     - 3.359 / 3.423
-     - 1.88
-     - 0.093
+     - 83.146 / 83.221
+     - 0.090
+     - 3.446 / 3.521
+     - 2.13
+     - 0.092
+
+The rails are compared while they move as well. The rows
+``vdda_recovery_agreement`` and ``vddp_recovery_agreement`` (at most 20%)
+take the time from SLP_A (SLP_P) falling to VDDA (VDDP) at 95% of VDD in the
+same wake, model against transistors. The model's time is the recovery time
+constant, fitted in the block run, times ln((VDD - V_start) / (0.05 VDD)),
+measured in Icarus on a 1 ps grid. The figures are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDA, model / transistors (ns)
+     - ``vdda_recovery_agreement`` (%)
+     - VDDP, model / transistors (ns)
+     - ``vddp_recovery_agreement`` (%)
+   * - tt
+     - 2.891 / 3.244
+     - 10.87
+     - 3.248 / 3.042
+     - 6.79
+   * - ss
+     - 4.159 / 4.262
+     - 2.42
+     - 4.469 / 4.077
+     - 9.61
+   * - ff
+     - 3.354 / 3.354
+     - 0.01
+     - 2.693 / 2.567
+     - 4.90
+   * - sf
+     - 3.570 / 3.600
+     - 0.83
+     - 3.984 / 3.790
+     - 5.12
+   * - fs
+     - 5.058 / 5.215
+     - 3.01
+     - 4.058 / 3.788
+     - 7.14
+
 
 The model's own rail is held to a drop of at least 0.3 V below VDD at tt by
-the row ``model_rail_drop``, 0.396 V V in CI-4, which the shorted-clamp
+the row ``model_rail_drop``, 0.405 V in CI-8, which the shorted-clamp
 fault must fail. The planted slow-access fault (``model_access_slow.patch``,
 the model's read three times slower) is aimed at the copy of
-``wake_uncounted_agreement`` at tt (Section 4.6).
+``wake_uncounted_agreement`` at tt, and the slow-rail fault
+(``model_rail_slow.patch``, TAU_A doubled in the model) at the copy of
+``vdda_recovery_agreement`` at tt (Section 4.6).
 
 6 Sequencer
 ===========
@@ -1021,14 +1147,14 @@ given in the following table.
    * - Placed cells with fill
      - 956 um2 (74%)
 
-The rows of the sequencer from CI-4 are given in the following table.
+The rows of the sequencer from CI-8 are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - CI-4
+     - CI-8
    * - ``sequencer_bench``, failed checks of the self-checking bench around
        the model
      - 0
@@ -1093,7 +1219,7 @@ The layout is shown in the following figure, made by
 
 The array passes the kit's DRC deck with no error and matches
 ``spice/array.sp`` in LVS (1944 devices and 50 ports), both in ``signoff run
-signoff/array.toml`` of CI-4. Two of the kit's rules are also measured by the
+signoff/array.toml`` of CI-8. Two of the kit's rules are also measured by the
 project's own script ``layout/rules.py`` (``make rules``). The margins are
 given in the following table.
 
@@ -1114,7 +1240,7 @@ given in the following table.
 The worst N+ point lies 1.26 um from a tie, because every cell carries one.
 The tightest wide-line space is on Metal1 at the array's edge. The extracted
 bitline, one column with its 16 access devices, is 7.50 fF at ss (row
-``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-4), a third of
+``bitline_load`` of ``signoff/array.toml``, at most 25 fF, CI-8), a third of
 what the read-access budget allows.
 
 7.2 Area
@@ -1137,14 +1263,14 @@ table, each marked drawn or estimated.
    * - Array with its dummy ring and edge rails (``array.area_um2``)
      - 2120.4
      - 8.28
-     - drawn, ``signoff/array.toml`` in CI-4
+     - drawn, ``signoff/array.toml`` in CI-8
    * - Periphery, headers and clamp, cell area before routing
-     - 3448
-     - 13.5
+     - 3493
+     - 13.6
      - estimated, see below
    * - Macro without the sequencer, before routing
-     - 5568
-     - 21.8
+     - 5613
+     - 21.9
      - estimated
    * - Sequencer, placed cells with fill (die 3396 um2)
      - 956
@@ -1168,7 +1294,7 @@ for well and tie. No routing is included.
      - Area (um2)
    * - Kit standard cells
      - 61 cells
-     - 483
+     - 508
    * - Devices of the own leaf cells (22 input registers, the precharge,
        write driver, sense amplifier and output latch of 16 columns, 16 row
        gates, the wordline drivers and clamps, the delay chain and the header
@@ -1177,10 +1303,10 @@ for well and tie. No routing is included.
      - 2244
    * - HDRP, VDDP decoupling, HDRA and the two clamp diodes
      - 5 devices
-     - 721
+     - 741
    * - Total
      -
-     - 3448
+     - 3493
 
 The area of the drawn array and a comparison with the kit's own SRAM macro
 are given in the following table.
@@ -1261,7 +1387,10 @@ and rail drop are those of the nominal cell at the crossing's own supply, the
 column figures come from 4 fixed-seed samples (errors, and the least margin of
 the split at SAE over that sample's own offset), and the offset sigma comes
 from 30 samples. The wake is taken with SLEEP launched from a rising edge
-(Section 3.2).
+(Section 3.2). The crossings were not run again after the clamp of design
+failure 24 and the read path of commit 95d3068, so the table describes the
+earlier clamp (1/1 um diodes) and read path. The new clamp lowers the rail at
+105 C, so the hot crossings at low supply are the ones to run first.
 
 .. list-table::
    :header-rows: 1
@@ -1342,18 +1471,16 @@ deck now sets (design failure 20).
 9 Simulation time
 =================
 
-The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-4, summed over
+The CPU time of each bench of ``signoff/tyrsleepram.toml`` in CI-8, summed over
 its runs, is given in the following table. Each run's time is taken from
 the start and end times of its files, and for the model bench, which runs two
 simulations at once, from those of each simulation. A run that shared a core
-with another is counted at its wall time, so the table's total of 350.8
-minutes is above the 325 CPU-minutes (321 user, 3.8 system) that ``.ci/run``
-measured for the whole of CI-4 and prints at its end. CI-4 took 44 minutes
-33 seconds of wall time on 8 cores, of which the specification rows took
-38.6 minutes and the five planted faults, which sign-off runs after them,
-5.8 minutes. The two configurations run side by side, and
-``signoff/array.toml`` (DRC, LVS, extraction, its bitline row and its fault)
-finished within the first minutes.
+with another is counted at its wall time, so the table's total of 525.7
+minutes is above the 463 CPU-minutes that ``.ci/run`` measured for the
+whole of CI-8 and prints at its end. CI-8 took 67 minutes 24 seconds of wall time on 8
+cores. The two configurations run side by side, and ``signoff/array.toml``
+(DRC, LVS, extraction, its bitline row and its fault) finished within the
+first minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1364,91 +1491,92 @@ finished within the first minutes.
      - Longest run (min)
    * - rw
      - 6
-     - 104.6
-     - 22.3
-   * - model
-     - 5
-     - 56.5
-     - 13.1
-   * - icrit
-     - 505
-     - 52.9
-     - 0.16
+     - 168.7
+     - 34.9
    * - retention
      - 5
-     - 49.2
-     - 10.5
+     - 98.7
+     - 20.4
+   * - model
+     - 5
+     - 75.8
+     - 19.3
+   * - icrit
+     - 505
+     - 69.1
+     - 0.18
    * - tcrit
      - 5
-     - 12.8
-     - 4.4
+     - 15.3
+     - 4.9
    * - column
      - 20
-     - 12.4
-     - 0.71
+     - 15.2
+     - 0.91
    * - sense
      - 150
-     - 10.1
-     - 0.10
+     - 11.3
+     - 0.11
    * - wake
      - 1
-     - 8.0
-     - 8.0
-   * - power
-     - 1
-     - 7.7
-     - 7.7
+     - 11.3
+     - 11.3
    * - sleep
      - 5
-     - 7.1
-     - 1.8
-   * - sleep_clock
+     - 10.9
+     - 2.8
+   * - power
      - 1
-     - 3.4
-     - 3.4
-   * - seq_flow
-     - 1
-     - 1.4
-     - 1.4
+     - 10.8
+     - 10.8
    * - icrit_clamp
      - 5
-     - 1.3
-     - 0.32
-   * - seq_bench, seq_reset
-     - 2
-     - under 0.1
-     - under 0.1
+     - 7.3
+     - 2.0
+   * - sleep_clock
+     - 1
+     - 3.8
+     - 3.8
+   * - seq_flow
+     - 1
+     - 1.8
+     - 1.8
+   * - seq_bench
+     - 1
+     - 0.0
+     - 0.01
+   * - seq_reset
+     - 1
+     - 0.0
+     - 0.01
    * - planted faults
-     - 5
-     - 23.4
-     - 8.5
+     - 6
+     - 25.6
+     - 7.8
    * - Total
      -
-     - 350.8
+     - 525.7
      -
 
-Against CI-1 (commit 72065e3, 52 minutes 21 seconds, 370 CPU-minutes), rw
-fell from 155.5 to 104.6 minutes. It now clocks its checkerboard at 100 MHz,
-and its run at ss and 105 C reads only the two end words (3.8 minutes in
-place of 26.5). The wake bench runs at ss alone (8.0 against 30.3 minutes),
-and the retention bench, now at 100 MHz, carries the wake rows of every
-corner in less time than before (49.2 against 62.0 minutes). The critical
-time now runs at every corner with its pulse in the whole sleeping array
-(12.8 against 0.7 minutes), the on-clamp critical current adds five runs of
-the sleeping array (1.3 minutes), and icrit pays about 0.4 s of CPU a run for
-importing scipy's spline. Each macro transient still costs at least one time
-step every 100 ps of clocked time, because the decks keep their step limit
-(design failure 20). The planted faults take 23.4 minutes, two of them on the
-model bench at tt. The CPU time varies by about 10% from run to run on this
-machine: the run before CI-4, on commit b1d1520 without the critical time at
-every corner, took 299 CPU-minutes. CI-4 is over the 150 CPU-minutes of the
-TyrSleepRam architecture, Section 5.7, and the specification's 30-minute
-aim, which stands in ``signoff/pending`` as ``ci_time``.
+Against CI-4 (commit ac9576b, 325 CPU-minutes), the binding run's worst
+sample on its clamp adds two runs of the sleeping array a corner to
+icrit_clamp, and the slow-rail fault adds one more model run at tt. The
+macro benches also took longer: rw 168.7 against 104.6 minutes, with its
+runs at fs and sf near 35 minutes each, and retention 98.7 against 49.2
+minutes. Their decks changed only by the output isolation's NOR2 gates and
+the clamp, and the cause of the rest was not found in this work. Each
+macro transient still costs at least one time step every 100 ps of clocked
+time, because the decks keep their step limit (design failure 20). The CPU
+time varies by about 10% from run to run on this machine, and more when the
+cores are shared: CI-6, on the same benches while other simulations ran,
+took 424 CPU-minutes. CI-8 is over the 150 CPU-minutes of the TyrSleepRam
+architecture, Section 5.7, and the specification's 30-minute aim, which
+stands in ``signoff/pending`` as ``ci_time``.
 
 10 Unmet and open items
 =======================
 
-Every binding row of the specification is met in CI-4. The items that are not
+Every binding row of the specification is met in CI-8. The items that are not
 met, not built or not run are listed in the following table. Each item of
 ``signoff/pending`` stands there with its reason.
 
@@ -1458,29 +1586,32 @@ met, not built or not run are listed in the following table. Each item of
    * - Item
      - State
    * - ``critical_current_on_clamp``, at least 50 nA with VDDA on its clamp
-     - missed at ss, 8.37 nA on the nominal cell (CI-4), after three recorded
-       attempts (design failure 22); the worst mismatch sample on its clamp
-       is not measured yet
+     - missed at ss, 10.7 nA on the nominal cell (CI-8), after three recorded
+       attempts (design failure 22) and the clamp of design failure 24
+   * - ``critical_current_on_clamp_worst``, the same for the binding run's
+       worst sample
+     - missed at ss, 7.75 nA on sample 68 (CI-8), for the same reason
    * - Stretch row on the sleep current, at most 0.5 uA at ff
-     - missed, 0.8528 uA at ff, 1.32 V, 105 C (CI-4)
+     - missed, 0.7136 uA at ff, 1.32 V, 105 C (CI-8), after three recorded
+       attempts (design failure 25); the array alone leaks 434 nA there
    * - Stretch row on the critical time, above 1 ns at tt
-     - missed, 0.866 ns at tt on the drawn cell with the rail on its clamp
-       (CI-4)
+     - missed, 0.899 ns at tt on the drawn cell with the rail on its clamp
+       (CI-8), after three recorded attempts (design failure 24)
    * - CI time
-     - 325 CPU-minutes and 44 minutes 33 seconds in CI-4, against 150
-       CPU-minutes and 30 minutes, after three recorded attempts (design
-       failure 21)
+     - 463 CPU-minutes and 67 minutes 24 seconds in CI-8, against 150 CPU-minutes and
+       30 minutes, after three recorded attempts (design failure 21)
    * - Step limit of the clocked decks
      - still needed, because the step collapse is ngspice's own (design
        failure 20); 100 ps, and 50 ps on the wake deck
    * - Netlist labels of sign-off's table
      - sign-off marks the rows of the macro benches as schematic although
        they simulate the extracted array (Section 4.1)
-   * - Model rows on the rail recovery times and a rail fault on the model
-     - not built yet (TyrSleepRam design review, finding 29)
-   * - Critical time on the clamp-fed rail at every corner
-     - not built yet; at ss the held-rail figure overstates the margin
-       (design failure 18)
+   * - Replica-timed read path and the read budget of 2.40 ns
+     - not built (rows ``read_access_replica`` and fault
+       ``replica_no_precharge`` in ``signoff/pending``); a faster read path
+       was tried and taken back (design failure 27)
+   * - Timing table and crossings with the new clamp and isolation
+     - not run again (Sections 4.7 and 8)
    * - Critical time under mismatch
      - not run, because the separatrix is traced on nominal devices
    * - Reset during a write, RST_N just after the wordline rises

@@ -346,9 +346,9 @@ each.
 The macro with its drawn array, sequencer, model and datasheet was reviewed
 by reading its cells, decks, benches, model, flow and datasheet, with
 single-corner runs. Observation 23 came from the plan's review for the
-stretch rows. The findings are listed below with the run that covers each,
-and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
-72065e3, before the work on the sign-off cost).
+stretch rows. The findings are listed below with the run that covers each.
+CI-8 is the CI run that the datasheet names, CI-4 the one on commit ac9576b
+and CI-1 the one on commit 72065e3, before the work on the sign-off cost.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +370,7 @@ and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
        105 C (design failure 24), and the isolation was rebuilt for leakage
        (design failure 25). The cell did not change, so write margin was
        not run again.
-     - ``sleep_current_stretch`` and ``critical_current`` in CI-5; the worst
+     - ``sleep_current_stretch`` and ``critical_current`` in CI-8; the worst
        critical current of 100 samples is 478 nA (fs), over the 100 nA
        kept for a stretch figure. The stretch rows stay missed and listed
        in ``signoff/pending``.
@@ -410,7 +410,7 @@ and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
      - SLEEP is launched 0.3 ns after a rising edge in the wake, retention
        and model benches, and the datasheet gives the wake as counted
        periods plus the access, with the lowest CLK frequency.
-     - ``wake_time`` at ss in CI-4 (datasheet, Sections 3.2 and 4.3).
+     - ``wake_time`` at ss in CI-8 (datasheet, Sections 3.2 and 4.3).
    * - 27
      - Lesser points: the ISO driver was left out of the sleep current, the
        table claimed a clamp-against-array check that the sleep bench did
@@ -425,8 +425,8 @@ and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
        run at ss and tt, and a timing table was bisected at ss
        (``benches/timing.py``). Tcrit is taken on an inner cell cut out of
        the extracted array. The flow's core follows the cell area at 40%
-       utilisation. The datasheet carries one run, CI-4.
-     - ``sleep_current`` in CI-4; datasheet Sections 4.5, 4.7, 4.8 and 6.
+       utilisation. The datasheet carries one run, CI-8.
+     - ``sleep_current`` in CI-8; datasheet Sections 4.5, 4.7, 4.8 and 6.
        The reset was run only with RST_N 2 ns after the edge.
    * - 28
      - Sign-off cost seven CPU-hours, and every step collapse was met by a
@@ -439,8 +439,7 @@ and CI-4 is the CI run that the datasheet names (CI-1 the one on commit
        runs at ss alone with the wake rows of every corner on the retention
        bench's 100 MHz wake run, and the retention entry, the clocked sleep
        run and the icrit sweeps are shorter.
-     - CI-4's CPU time per bench in the datasheet, Section 9: 325
-       CPU-minutes against 370 in CI-1 (299 in the run before it, without
+     - CI-4's CPU time: 325 CPU-minutes against 370 in CI-1 (299 in the run before it, without
        the critical time at every corner). Not met after three recorded
        attempts (design failure 21): ``ci_time`` and ``step_limit`` stand in
        ``signoff/pending``.
@@ -472,7 +471,7 @@ listed below with the run that covers each.
        runs showed the model's rails late, and TAU_A and TAU_P are now
        fitted at 95% of VDD in the block run (design failure 26).
      - Rows ``vdda_recovery_agreement`` and ``vddp_recovery_agreement`` at
-       every corner, at most 20%, in CI-5. The planted
+       every corner, at most 20%, in CI-8. The planted
        ``model_rail_slow.patch`` doubles TAU_A in the model and fails the
        tt copy ``vdda_recovery_agreement_tt``.
    * - 30
@@ -498,7 +497,7 @@ listed below with the run that covers each.
        reltol overrides the configuration's.
      - The wake deck runs through at all seven crossings (wake 81.39 to
        83.36 ns, 83.34 ns at ss with bcs wiring; datasheet, Section 8), and
-       at ss in CI-4 (83.36 ns).
+       at ss in CI-8 (83.46 ns).
    * - 32
      - Sign-off ran the same macro transients more than once: the wake at
        every corner in the wake and model benches, a third in retention,
@@ -514,8 +513,9 @@ listed below with the run that covers each.
        sign-off lets no bench use another's run. The faults were not
        re-aimed.
      - CI-4: 325 CPU-minutes, rw 104.6 (155.5 in CI-1), wake 8.0 (30.3),
-       retention 49.2 (62.0); datasheet, Section 9. ``ci_time`` stands in
-       ``signoff/pending``.
+       retention 49.2 (62.0). CI-8: 463 CPU-minutes, with the worst sample
+       on its clamp and a fifth model fault added (datasheet, Section 9).
+       ``ci_time`` stands in ``signoff/pending``.
    * - 33
      - dsm/ carried its own spline in place of scipy's, which the
        specification names.

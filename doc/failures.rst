@@ -605,3 +605,22 @@ turn-on that reaches 95% of VDD when the block run's rail does. The fit
 at 1/e also had a latent fault, an interpolation on falling sample points
 when the first point after the turn-on already lay past the target, which
 the same change removed.
+
+27 A faster read path stopped rw at ff and sf
+=============================================
+
+The read path was shortened on the schematic periphery: the sense
+amplifier's enable inverter and series pull-ups widened, the output latch's
+pull-up stack doubled, x2 NOR2s at the outputs, the address and request
+registers clocked from the CLK pin ahead of the internal clock, and the
+wordline enable driven by an x2 NOR2 without its buffer. On the hot rw run
+at ss, 105 C the read access fell from 4.265 to 3.867 ns, CLK to the
+wordline from 1.568 to 1.389 ns and SAE to Q from 0.895 to 0.658 ns, and
+in a CI run on commit 95d3068 the cold access at ss fell from 3.725 to
+3.410 ns. In the same run rw stopped at ff and sf on "timestep too small" at
+262 ns, at the node of the bench's clock driver, the step collapse of design
+failure 20 under the 100 ps step limit, and the on-clamp sweep of the worst
+sample at ss, whose bitlines carry the changed sense amplifier, had run for
+8.8 CPU-minutes without finishing when the run was stopped. The commit was
+taken back, and the faster read path waits for the
+replica-timed read path, whose decks must be sized to carry every corner.

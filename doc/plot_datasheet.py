@@ -319,10 +319,11 @@ def plot_margin(sweep, rails, output):
     time_axes.axhline(1.0, color="C2", linestyle=":", linewidth=0.8)
 
     # rail that each corner's clamp sets at its own supply
-    for corner, rail in rails.items():
+    for index, (corner, rail) in enumerate(sorted(rails.items(), key=lambda item: item[1])):
         current_axes.axvline(rail, color="grey", linewidth=0.6)
-        current_axes.annotate(corner, (rail, 1.0), xycoords=("data", "axes fraction"), xytext=(2, -10),
-                              textcoords="offset points", fontsize=7, color="grey")
+        current_axes.annotate(corner, (rail, 1.0), xycoords=("data", "axes fraction"),
+                              xytext=(2, -10 - 9 * (index % 2)), textcoords="offset points",
+                              fontsize=7, color="grey")
 
     current_axes.set_xlabel(f"VDDA in sleep at {MARGIN_CORNER} (V), supply "
                             f"{sweep['supply'].min():.2f} to {sweep['supply'].max():.2f} V")

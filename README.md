@@ -33,18 +33,19 @@ by `flow/seq_flow.py`. Its Yosys gate netlist runs inside every macro bench,
 so the whole macro, logic included, is simulated in ngspice at every corner.
 A real-number model (`rtl/tyrsleepram_model.sv`) takes every parameter from a
 block simulation at its corner and is compared with a transistor wake on the
-whole wake time and on the part that is not counted in clock edges. Six
-planted faults are caught in CI. Everything not met or not built yet is
+whole wake time, on the part that is not counted in clock edges and on each
+rail's recovery. Seven planted faults are caught in CI. Everything not met or not built yet is
 listed in `signoff/pending`, among it CI's CPU time and the step limit that
 the clocked macro decks keep as a workaround for ngspice.
 
 ## Results
 
-All figures below come from one CI run, `.ci/run` on a clean clone of commit
-ac9576b with an empty HOME, which took 44 minutes 33 seconds and 325
-CPU-minutes on 8 cores. `signoff/array.toml` ended SIGNOFF PASS and
-`signoff/tyrsleepram.toml` SIGNOFF OPEN, whose one failed row, the critical
-current with the rail left on its clamp at ss, stands in `signoff/pending`. The
+All figures below come from one CI run, CI-8, `.ci/run` on a clean clone of
+commit 0193d03 with an empty HOME, which took 67 minutes 24 seconds and 463 CPU-minutes
+on 8 cores. `signoff/array.toml` ended SIGNOFF PASS and
+`signoff/tyrsleepram.toml` SIGNOFF OPEN, whose two failed rows, the critical
+current with the rail left on its clamp at ss for the nominal cell and for
+the binding run's worst sample, stand in `signoff/pending`. The
 macro benches (rw, retention, sleep, sleep_clock, wake, power and the macro
 runs of model) simulate the extracted array inside the schematic periphery,
 with the sequencer's gates on VDDC. rw and the retention bench clock the
@@ -59,47 +60,51 @@ corner is given where a row runs at several.
 | function_tt | 0 bits | 0 | tt | `retention --corner tt` |
 | function | 0 bits | 0 at every corner | all five | `retention --corner C` |
 | checkerboard | 0 bits | 0 at every corner | all five | `rw --corner C --at vdd=1.08` |
-| read_access | 6 ns | 3.630 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
-| read_access_hot (end words read in both polarities) | 6 ns | 4.156 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
-| critical_current | 50 nA | 628 nA | ss, sample 68 | `icrit --corner C --samples 100 --at vdd=1.08` |
-| sleep_current (isolation and its driver included) | 1.5 uA | 0.8528 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
-| wake_time (SLEEP from a rising edge) | 100 ns | 83.36 ns | ss, -40 C | `wake --corner ss` |
-| active_current (VDD and VDDC) | 150 uA | 99.74 uA | tt, 1.2 V | `power --corner tt` |
-| model_wake_agreement | 20 % | 0.112% | ss | `model --corner C` |
+| read_access | 6 ns | 3.725 ns | ss, -40 C | `rw --corner ss --at vdd=1.08` |
+| read_access_hot (end words read in both polarities) | 6 ns | 4.265 ns | ss, 105 C | `rw --corner ss --at vdd=1.08 --at temp=105` |
+| critical_current | 50 nA | 478 nA | fs, sample 68 | `icrit --corner C --samples 100 --at vdd=1.08` |
+| sleep_current (isolation and its driver included) | 1.5 uA | 0.7136 uA | ff, 1.32 V, 105 C | `sleep --corner ff` |
+| wake_time (SLEEP from a rising edge) | 100 ns | 83.46 ns | ss, -40 C | `wake --corner ss` |
+| active_current (VDD and VDDC) | 150 uA | 100.33 uA | tt, 1.2 V | `power --corner tt` |
+| model_wake_agreement | 20 % | 0.126% | ss | `model --corner C` |
 | sequencer_bench | 0 checks | 0 failed | | `seq_bench` |
 | sequencer_reset | 0 outputs | 0 unknown | | `seq_reset` |
 | sequencer_route | 0 violations | 0 | | `seq_flow` |
 | sequencer_slack_slow | 0 ns | 0.8968 ns | slow Liberty | `seq_flow` |
 | sequencer_slack_fast | 0 ns | 0.3172 ns | fast Liberty | `seq_flow` |
-| sleep_rail (no limit) | | 0.6370 to 0.8049 V | | `sleep --corner C` |
-| critical_time_stretch (rail on its clamp) | 1 ns (goal) | 0.866 ns, missed | tt | `tcrit --corner tt` |
-| critical_time_clamp (no limit) | | 0.666 to 26.04 ns | | `tcrit --corner C` |
-| sleep_current_stretch | 0.5 uA (goal) | 0.8528 uA, missed | ff | `sleep --corner ff` |
-| retention_drop | 0.3 V | 0.3960 V | tt | `icrit --corner C --samples 0` |
-| critical_current_on_clamp (VDDA on its clamp, nominal cell) | 50 nA | 8.37 nA, missed | ss | `icrit_clamp --corner C --at vdd=1.08` |
-| rail_drop_retention | 0.3 V | 0.3951 V | tt | `retention --corner C` |
-| rail_drop_wake | 0.3 V | 0.4129 V | ss | `wake --corner ss` |
-| model_rail_drop | 0.3 V | 0.396 V | tt | `model --corner tt` |
-| wake_uncounted_agreement | 20 % | 2.71% | tt | `model --corner C` |
-| ready_rail_agreement | 2 % | 0.132% | sf | `model --corner C` |
-| sleep_current_clocked (CLK running) | 1.5 uA | 0.8530 uA, VDDC 9.76 uA | ff | `sleep_clock --corner ff` |
+| sleep_rail (no limit) | | 0.5827 to 0.7958 V | | `sleep --corner C` |
+| critical_time_stretch (rail on its clamp) | 1 ns (goal) | 0.899 ns, missed | tt | `tcrit --corner tt` |
+| critical_time_clamp (no limit) | | 0.883 to 16.55 ns | | `tcrit --corner C` |
+| sleep_current_stretch | 0.5 uA (goal) | 0.7136 uA, missed | ff | `sleep --corner ff` |
+| retention_drop | 0.3 V | 0.4016 V | ss | `icrit --corner C --samples 0` |
+| critical_current_on_clamp (VDDA on its clamp, nominal cell) | 50 nA | 10.7 nA, missed | ss |
+| critical_current_on_clamp_worst (the same, binding run's worst sample) | 50 nA | 7.75 nA, missed | ss, sample 68 | `icrit_clamp --corner C --at vdd=1.08` | `icrit_clamp --corner C --at vdd=1.08` |
+| rail_drop_retention | 0.3 V | 0.3978 V | ss | `retention --corner C` |
+| rail_drop_wake | 0.3 V | 0.3978 V | ss | `wake --corner ss` |
+| model_rail_drop | 0.3 V | 0.405 V | tt | `model --corner tt` |
+| wake_uncounted_agreement | 20 % | 2.74% | ss | `model --corner C` |
+| ready_rail_agreement | 2 % | 0.132% | sf |
+| vdda_recovery_agreement (SLP_A falling to VDDA at 95%) | 20 % | 10.9% | tt | `model --corner C` |
+| vddp_recovery_agreement (SLP_P falling to VDDP at 95%) | 20 % | 9.61% | ss | `model --corner C` | `model --corner C` |
+| sleep_current_clocked (CLK running) | 1.5 uA | 0.7139 uA, VDDC 9.76 uA | ff | `sleep_clock --corner ff` |
 | wake_rail_ready | 95 % | 100.13% | ss | `wake --corner ss` |
 | wake_rail_recovery | 95 % | 100.13% | ss | `wake --corner ss` |
-| unselected_wordline | 10 % | 4.65% | ff | `rw --corner C --at vdd=1.08` |
+| unselected_wordline | 10 % | 4.66% | ff | `rw --corner C --at vdd=1.08` |
 | sense_split | 90 mV | 999.8 mV | ss | `rw --corner C --at vdd=1.08` |
 | sense_offset | 10 mV sigma | 5.56 mV | ss | `sense --corner C --samples 30` |
 | column_errors | 0 bits | 0 on every sample | all five | `column --corner C --samples 4 --at vdd=1.08` |
 | column_split | 30 mV | 1011.8 mV | fs | `column --corner C --samples 4 --at vdd=1.08` |
-| output_cleared | 10 % | 0.0046% | ff | `retention --corner C` |
-| wake_rail_held | 10 mV | 0.0170 mV | tt | `retention --corner C` |
+| output_cleared | 10 % | 0.051% | fs | `retention --corner C` |
+| wake_rail_held | 10 mV | 0.0169 mV | tt | `retention --corner C` |
 | active_reads | 0 bits | 0 | tt | `power --corner tt` |
 
 The drawn array passes the kit's DRC and LVS in `signoff run
 signoff/array.toml`, with an area of 2120.4 um2 (dummy ring included) and an
-extracted bitline of 7.50 fF at ss against a 25 fF budget. The six planted
+extracted bitline of 7.50 fF at ss against a 25 fF budget. The seven planted
 faults are caught: a shorted clamp diode by `retention_drop` and by
 `model_rail_drop`, a model read three times slower by
-`wake_uncounted_agreement_tt`, a narrow HDRA by `wake_rail_recovery`, a
+`wake_uncounted_agreement_tt`, a model VDDA recovery twice as slow by
+`vdda_recovery_agreement_tt`, a narrow HDRA by `wake_rail_recovery`, a
 missing bitline contact by the array's LVS and an early ISO release by
 `sequencer_bench`. CI is over its CPU and time aims, which stand in
 `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the per-corner
