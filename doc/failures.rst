@@ -582,7 +582,7 @@ new load) or an x2 (13.7 nA, 0.88 ns). With the second and third together
 and the x1 buffer, the macro's sleep bench gave 0.733 uA at ff.
 
 The second attempt and the x2 buffer were taken into the circuit, with the
-clamp of design failure 24. Even with no HDRP at all the macro would draw
+clamp of design failure 24, which gave 0.7136 uA at ff in CI-8. Even with no HDRP at all the macro would draw
 about 0.53 to 0.56 uA, because the array's own leakage through the clamp is
 430 to 458 nA at that corner. The row stays in ``signoff/pending`` with its
 figure from the CI run, and meeting it needs a cell or array that leaks
