@@ -100,7 +100,8 @@ rising edge of CLK.
      - access clock, up to 100 MHz
    * - CS
      - input
-     - chip select, taken as CS & READY
+     - chip select, taken as CS & READY, so it may be held at 1 through a
+       wake
    * - WE
      - input
      - 1 writes D to word A, 0 reads word A to Q
@@ -226,7 +227,14 @@ to the first accepted edge. With T the CLK period, the wake time at ss is
 4T - 0.3 ns + 3.76 ns in CI-8, which is 83.46 ns at
 50 MHz. It meets the specification's 100 ns for T up to 24.13 ns, so the
 lowest CLK frequency for the wake limit is 41.4 MHz. A slower clock leaves
-the rails more time, so only the counted periods grow.
+the rails more time, so only the counted periods grow. The wake time and the
+41.4 MHz hold with the first read on CS, WE and A at the first rising edge at
+which READY is 1, as when it is presented from the wake request on, and the
+macro takes it on that edge. A controller that raises CS only after it has
+seen READY at 1 on an edge has its read taken one period later: the wake
+time is then 5T - 0.3 ns + 3.76 ns, 103.46 ns at 50 MHz, and meets 100 ns for
+T up to 19.30 ns, so the lowest CLK frequency for such a controller is
+51.8 MHz.
 
 3.3 Rails in sleep
 ------------------
@@ -795,11 +803,7 @@ edge at which it may leave it, so a negative figure means that the input may
 change that long after (setup) or before (hold) the edge. The resolution is
 50 ps at -40 C and 100 ps at 105 C. These runs were made outside CI on the
 code of commit 72065e3, the -40 C figures before the operating-point settings
-of design failure 17 were added, which change no figure of a transient. They
-were not run again after the read path of commit 95d3068, which clocks the
-address and request registers from the CLK pin ahead of the internal clock
-and shortens the read (Section 4.2), so the setup and hold of A and CS and the
-CLK figures below describe the earlier macro.
+of design failure 17 were added, which change no figure of a transient.
 
 .. list-table::
    :header-rows: 1
@@ -1388,9 +1392,10 @@ column figures come from 4 fixed-seed samples (errors, and the least margin of
 the split at SAE over that sample's own offset), and the offset sigma comes
 from 30 samples. The wake is taken with SLEEP launched from a rising edge
 (Section 3.2). The crossings were not run again after the clamp of design
-failure 24 and the read path of commit 95d3068, so the table describes the
-earlier clamp (1/1 um diodes) and read path. The new clamp lowers the rail at
-105 C, so the hot crossings at low supply are the ones to run first.
+failure 24 and the output isolation of design failure 25, so the table
+describes the earlier clamp (1/1 um diodes) and output isolation (a NAND2 and
+an inverter at each output). The new clamp lowers the rail at 105 C, so the
+hot crossings at low supply are the ones to run first.
 
 .. list-table::
    :header-rows: 1

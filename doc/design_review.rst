@@ -409,7 +409,9 @@ and CI-1 the one on commit 72065e3, before the work on the sign-off cost.
      - medium
      - SLEEP is launched 0.3 ns after a rising edge in the wake, retention
        and model benches, and the datasheet gives the wake as counted
-       periods plus the access, with the lowest CLK frequency.
+       periods plus the access, with the lowest CLK frequency: 41.4 MHz with
+       the first read on the pins at the first edge with READY at 1, 51.8 MHz
+       for a read raised after READY is seen.
      - ``wake_time`` at ss in CI-8 (datasheet, Sections 3.2 and 4.3).
    * - 27
      - Lesser points: the ISO driver was left out of the sleep current, the
